@@ -21,8 +21,11 @@ GENCELL = f"sky130::{DEVICE}"
 DEFAULTS = {
     "ratio":   8,
     "pattern": "BBB/BAB/BBB",   # rows from the top; A is Q1, B a Q2 unit, D a dummy
-    "step":    6.44,            # the kit's array step, where the collector rings merge
 }
+
+# the kit's array step, where the collector rings merge; at the 6.70 um cell
+# pitch they would stand 0.26 um apart, under the 0.27 um of diff/tap.3
+STEP = 6.44
 
 # kit cell outline and its layers, um from the unit's lower-left corner
 UNIT         = 6.70
@@ -57,6 +60,9 @@ def check(params=None):
         raise ValueError(f"pnp_array: pattern {merged['pattern']!r} holds letters other than A, B and D")
     if letters.count("A") != 1:
         raise ValueError(f"pnp_array: pattern {merged['pattern']!r} needs exactly one Q1 unit (A)")
+    if rows[1][1] != "A":
+        raise ValueError(f"pnp_array: pattern {merged['pattern']!r} must hold Q1 (A) in the centre, "
+                         "inside the Q2 emitter ring")
     if letters.count("B") != ratio:
         raise ValueError(f"pnp_array: pattern {merged['pattern']!r} has {letters.count('B')} Q2 units, "
                          f"not the ratio {ratio}")
@@ -71,9 +77,6 @@ def check(params=None):
     if centroids["A"] != centroids["B"]:
         raise ValueError(f"pnp_array: pattern {merged['pattern']!r} is not common-centroid "
                          f"(Q1 at {tuple(map(float, centroids['A']))}, Q2 at {tuple(map(float, centroids['B']))})")
-
-    if merged["step"] < DEFAULTS["step"] or merged["step"] > UNIT:
-        raise ValueError(f"pnp_array: step {merged['step']} um must lie from {DEFAULTS['step']} to {UNIT} um")
     return merged
 
 
@@ -104,13 +107,13 @@ def units(params):
             prefix = {"A": "Q1", "B": "Q2_", "D": "QD_"}[kind]
             name = prefix if kind == "A" else f"{prefix}{count[kind]}"
             count[kind] += 1
-            found.append(Unit(name, kind, column, row, column * params["step"], row * params["step"]))
+            found.append(Unit(name, kind, column, row, column * STEP, row * STEP))
     return found
 
 
 def outline(params):
     params = check(params)
-    size = 2 * params["step"] + UNIT
+    size = 2 * STEP + UNIT
     return Rect(0, 0, size, size)
 
 
@@ -164,17 +167,12 @@ def tcl(params=None, mag_dir="build/mag", gds_dir="build/gds"):
         if unit.kind in "AB":
             lines += paint(EMITTER_M1.moved(unit.x, unit.y), "via1")
 
-    # Q2 emitters joined on metal2 between neighbours
-    by_place = {(unit.column, unit.row): unit for unit in cells}
-    for unit in cells:
-        if unit.kind != "B":
-            continue
-        for dx, dy in ((1, 0), (0, 1)):
-            other = by_place.get((unit.column + dx, unit.row + dy))
-            if other is not None and other.kind == "B":
-                a, b = EMITTER_M1.moved(unit.x, unit.y), EMITTER_M1.moved(other.x, other.y)
-                lines += paint(Rect(a.x1, a.y1, b.x2, b.y2), "metal2")
-    _connected(cells)
+    # Q2 emitters on one metal2 ring over the eight outer units, so that a
+    # dummy under it stays off the ring for want of a via
+    low, high = EMITTER_M1, EMITTER_M1.moved(2 * STEP, 2 * STEP)
+    for side in (Rect(low.x1, low.y1, high.x2, low.y2), Rect(low.x1, high.y1, high.x2, high.y2),
+                 Rect(low.x1, low.y1, low.x2, high.y2), Rect(high.x1, low.y1, high.x2, high.y2)):
+        lines += paint(side, "metal2")
 
     # Q1 emitter up to metal3, run across the array
     for unit in cells:
@@ -214,22 +212,6 @@ def tcl(params=None, mag_dir="build/mag", gds_dir="build/gds"):
     lines += ["select top cell", f"cd {Path(mag_dir).resolve()}", "save pnp_array",
               f"gds write {Path(gds_dir).resolve()}/pnp_array.gds"]
     return lines
-
-
-def _connected(cells):
-    """Every Q2 unit must reach the others through its metal2 neighbours."""
-    q2 = {(unit.column, unit.row) for unit in cells if unit.kind == "B"}
-    start = next(iter(q2))
-    seen, todo = {start}, [start]
-    while todo:
-        column, row = todo.pop()
-        for step in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            place = (column + step[0], row + step[1])
-            if place in q2 and place not in seen:
-                seen.add(place)
-                todo.append(place)
-    if seen != q2:
-        raise ValueError("pnp_array: the Q2 units of this pattern do not join through their neighbours")
 
 
 # ----------------------------------------------------------------------------
