@@ -28,8 +28,13 @@ views: $(VENV)/done
 	$(PYTHON) -m oshprim.views --out build
 	signoff extract $(CONFIG)
 
+RINGED := guard_ring pnp_array
+
 check-rings: $(VENV)/done
-	$(PYTHON) -m oshprim.checks.guard_ring build/gds/pnp_array.gds --cell pnp_array
+	@for cell in $(RINGED); do \
+	    echo "$$cell:"; \
+	    $(PYTHON) -m oshprim.checks.guard_ring build/gds/$$cell.gds --cell $$cell || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

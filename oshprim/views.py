@@ -6,10 +6,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from oshprim.layout import magic, pnp_array
+from oshprim.layout import guard_ring, magic, pnp_array
 
 PRIMITIVES = {
-    "pnp_array": pnp_array,
+    "guard_ring": guard_ring,
+    "pnp_array":  pnp_array,
 }
 
 

@@ -95,3 +95,80 @@ def tcl(shape, port=None):
         lines += label(Rect(top.x1 + 0.5, top.y1, top.x1 + 0.5 + rules.CONTACT, top.y2), net, "metal1", port)
     return lines
 
+
+
+# ----------------------------------------------------------------------------
+# Sign-off cell: a diode-connected PMOS in an n+ ring, inside a p+ ring
+# ----------------------------------------------------------------------------
+PFET        = "sky130_fd_pr__pfet_01v8_lvt"
+PFET_PARAMS = "w 2 l 1 nf 1 guard 0 topc 1 botc 0"
+
+# the kit generator's cell for PFET_PARAMS, um from its lower-left corner
+PFET_SIZE   = (1.94, 2.815)
+PFET_SOURCE = Rect(0.21, 0.31, 0.44, 2.31)
+PFET_DRAIN  = Rect(1.50, 0.31, 1.73, 2.31)
+PFET_GATE   = Rect(0.49, 2.515, 1.45, 2.745)
+
+# p+ tap outside the n-well: 0.18 um enclosure and 0.13 um to the well edge
+WELL_TO_PTAP = 0.31
+
+
+def cell_geometry():
+    device = Rect(0, 0, *PFET_SIZE)
+    inner = ring({"kind": "n", "box": device})
+    well = inner.outer.grown(rules.NWELL_TAP_ENC)
+    outer = ring({"kind": "p", "box": well, "gap": WELL_TO_PTAP})
+    return device, inner, outer
+
+
+def render():
+    from jinja2 import Environment, PackageLoader, StrictUndefined
+
+    environment = Environment(loader=PackageLoader("oshprim"), undefined=StrictUndefined,
+                              keep_trailing_newline=True)
+    return environment.get_template("guard_ring.spice.j2").render(device=PFET)
+
+
+def tcl_cell(mag_dir, gds_dir):
+    from pathlib import Path
+
+    device, inner, outer = cell_geometry()
+    lines = ["drc off", "load guard_ring -silent", "box values 0 0 0 0",
+             f"box position {device.x1:.3f}um {device.y1:.3f}um",
+             f"magic::gencell sky130::{PFET} M1 {PFET_PARAMS}"]
+
+    # drain to gate, source out to the n+ ring
+    lines += paint(Rect(PFET_GATE.x2 - 0.2, PFET_DRAIN.y2 - 0.3, PFET_DRAIN.x2, PFET_GATE.y2), "metal1")
+    lines += paint(Rect(inner.outer.x1, PFET_SOURCE.y1 + 0.6, PFET_SOURCE.x2, PFET_SOURCE.y1 + 1.0), "metal1")
+
+    lines += tcl(inner, port=2) + tcl(outer, port=3)
+    lines += label(Rect(PFET_DRAIN.x1, PFET_DRAIN.y1, PFET_DRAIN.x2, PFET_DRAIN.y1 + 0.5), "D", "metal1", 1)
+    lines += ["select top cell", f"cd {Path(mag_dir).resolve()}", "save guard_ring",
+              f"gds write {Path(gds_dir).resolve()}/guard_ring.gds"]
+    return lines
+
+
+def build(out_dir="build"):
+    from pathlib import Path
+
+    import klayout.db as db
+
+    from oshprim.layout import magic
+
+    out_dir = Path(out_dir)
+    for folder in ("spice", "mag", "gds", "magic"):
+        (out_dir / folder).mkdir(parents=True, exist_ok=True)
+    (out_dir / "spice" / "guard_ring.spice").write_text(render())
+    magic.run(tcl_cell(out_dir / "mag", out_dir / "gds"), out_dir / "magic", "guard_ring")
+    gds = out_dir / "gds" / "guard_ring.gds"
+
+    # the wiring above assumes the kit generator's cell size
+    layout = db.Layout()
+    layout.read(str(gds))
+    kit = [cell for cell in layout.each_cell() if cell.name.startswith(PFET)]
+    size = tuple(round(length * layout.dbu, 3) for length in (kit[0].bbox().width(), kit[0].bbox().height())) \
+        if len(kit) == 1 else None
+    if size != PFET_SIZE:
+        raise magic.MagicError(f"guard_ring: the kit's {PFET} cell is {size} um, not the {PFET_SIZE} um "
+                               "that the wiring is drawn for")
+    return gds
