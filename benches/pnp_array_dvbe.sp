@@ -1,4 +1,4 @@
-* pnp_array_dvbe    dVBE of the 1:8 PNP array at equal emitter currents
+** pnp_array_dvbe testbench
 * ============================================================================
 * pnp_array_dvbe.sp    dVBE of the PNP array against (kT/q) ln 8
 * ============================================================================

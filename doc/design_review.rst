@@ -128,3 +128,38 @@ carried in the reason of a pending row until its part exists.
        limits.
      - Not built. Pending rows ``ptat_bias:spec:startup_time`` and
        ``ptat_bias:spec:zero_state_escape``, whose reasons carry the rule.
+
+3. Figures of the built parts
+=============================
+
+The table below compares the dVBE error of pnp_array from the hand analysis
+(``python -m oshprim.analysis``, which reads the kit's model card) with the
+array's own bench in the signoff run of ``make test`` (report in
+``build/signoff/ptat_bias/report.json``). The first review expected +1.2 to
++1.4 % at equal emitter currents. Both the hand analysis and the bench give
+slightly less when cold, which leaves more room under the 2 % row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - hand analysis
+     - signoff bench
+     - limit
+   * - clean array, least to greatest over tt, ss, ff and -40, 27, 125 C
+     - +1.12 to +1.33 %
+     - 1.12 to 1.32 %
+     - 2 %
+   * - clean array, tt, 27 C
+     - +1.189 %
+     - 1.187 %
+     - 2 %
+   * - fault ``pnp_one_to_seven_array``, least to greatest
+     - -5.18 to -5.38 %
+     - 5.18 to 5.38 %
+     - must exceed 2 %
+
+The split of the clean error at tt, 27 C in the hand analysis is +0.71
+points from VAR, +0.31 from ISE and NE, +0.10 from IKF, +0.09 from NF and
+-0.06 from BF, with the series resistances below 0.01 points each.

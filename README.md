@@ -4,12 +4,12 @@ oshprim draws compact SKY130 layout primitives and, from them, `ptat_bias`, a se
 
 ## 1. Cells
 
-The cells below are planned. The state of each is kept in `signoff/pending`, which CI prints.
+The cells below are planned. The state column says which checks of `signoff` pass on each; every item still open is kept in `signoff/pending`, which CI prints.
 
 | cell | contents | state |
 |---|---|---|
-| pnp_array | 3 x 3 units of sky130_fd_pr__pnp_05v5_W3p40L3p40 at the kit's 6.44 um step, Q1 in the centre and eight Q2 units around it, outer p+ guard ring | signed off |
-| guard_ring | closed p+ rings on VSS and n+ rings in n-well on VDD around any box, drawn by every primitive; signed off as a diode-connected pfet_01v8_lvt in an n+ ring inside a p+ ring | signed off |
+| pnp_array | 3 x 3 units of sky130_fd_pr__pnp_05v5_W3p40L3p40 at the kit's 6.44 um step, Q1 in the centre and eight Q2 units around it, outer p+ guard ring | DRC, LVS, extraction and its own dVBE row pass |
+| guard_ring | closed p+ rings on VSS and n+ rings in n-well on VDD around any box, drawn by every primitive; checked as a diode-connected pfet_01v8_lvt in an n+ ring inside a p+ ring | DRC, LVS and the guard-ring check pass |
 | resistor_array | interdigitated res_xhigh_po units with dummies and ring | not built |
 | mim_tile | abutting cap_mim_m3_1 tile | not built |
 | mirror | PMOS bank with cascodes, NMOS pair and tail | not built |
