@@ -155,10 +155,20 @@ slightly less when cold, which leaves more room under the 2 % row.
      - +1.189 %
      - 1.187 %
      - 2 %
+   * - clean array over mismatch, mean +- 3 sigma of 30 samples at each
+       corner and temperature (stretch row ``pnp_array_dvbe_spread``)
+     - not computed
+     - +0.30 to +2.00 %
+     - none
    * - fault ``pnp_one_to_seven_array``, least to greatest
      - -5.18 to -5.38 %
      - 5.18 to 5.38 %
      - must exceed 2 %
+
+The mismatch spread is widest at -40 C, where the upper bound of mean plus
+3 sigma reaches 1.95 to 2.00 % at the three corners. The row gates nothing,
+but it shows that Q1 and Q2 mismatch moves the PTAT current by up to about
+0.8 % on its own (3 sigma), which the core's output_spread row will include.
 
 The split of the clean error at tt, 27 C in the hand analysis is +0.71
 points from VAR, +0.31 from ISE and NE, +0.10 from IKF, +0.09 from NF and
