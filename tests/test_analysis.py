@@ -88,7 +88,8 @@ def test_hand_figure_matches_signoff_bench():
     if not schematic.exists():
         schematic.parent.mkdir(parents=True, exist_ok=True)
         schematic.write_text(pnp_array.render())
-    command = ["signoff", "sim", "signoff/ptat_bias.toml", "pnp_array_dvbe", "--corner", "tt", "--schematic"]
+    command = ["signoff", "sim", "signoff/ptat_bias.toml", "pnp_array_dvbe", "--corner", "tt", "--schematic",
+               "--samples", "0"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
     log = done.stdout + done.stderr
     assert done.returncode == 0, log
