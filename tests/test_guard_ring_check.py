@@ -2,7 +2,6 @@
 # test_guard_ring_check.py    guard-ring check against generated layouts
 # ============================================================================
 
-import importlib.util
 import random
 import subprocess
 import sys
@@ -13,18 +12,10 @@ import pytest
 
 from cases import guard_ring_layouts as cases
 from oshprim.checks.guard_ring import CheckError, check
+from oshprim.layout import guard_ring, pnp_array
 from oshprim.rules import GRID, LAYERS, TAP_SPACING
 
 REPO = Path(__file__).resolve().parents[1]
-
-
-def pnp_array_present():
-    try:
-        return importlib.util.find_spec("oshprim.layout.pnp_array") is not None
-    except ModuleNotFoundError as error:
-        if error.name != "oshprim.layout":
-            raise
-        return False
 
 
 # ----------------------------------------------------------------------------
@@ -151,29 +142,40 @@ def test_cli_cannot_run(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Generated pnp_array
+# Generated cells
 # ----------------------------------------------------------------------------
-needs_pnp_array = pytest.mark.skipif(not pnp_array_present(),
-                                     reason="oshprim.layout.pnp_array is not present")
-
-
 @pytest.fixture(scope="module")
 def pnp_array_gds(tmp_path_factory):
-    from oshprim.layout import pnp_array
     return Path(pnp_array.build(tmp_path_factory.mktemp("pnp_array")))
 
 
-@needs_pnp_array
+@pytest.fixture(scope="module")
+def guard_ring_gds(tmp_path_factory):
+    return Path(guard_ring.build(tmp_path_factory.mktemp("guard_ring")))
+
+
+def without_own_tap(gds, cell, folder):
+    layout = db.Layout()
+    layout.read(str(gds))
+    layout.cell(cell).shapes(layout.layer(*LAYERS["tap"])).clear()
+    path = folder / f"{cell}_no_ring.gds"
+    layout.write(str(path))
+    return path
+
+
 def test_pnp_array_passes(pnp_array_gds):
     assert check(pnp_array_gds, cell="pnp_array") == []
 
 
-@needs_pnp_array
 def test_pnp_array_without_outer_ring_fails(pnp_array_gds, tmp_path):
-    layout = db.Layout()
-    layout.read(str(pnp_array_gds))
-    top = layout.cell("pnp_array")
-    top.shapes(layout.layer(*LAYERS["tap"])).clear()
-    path = tmp_path / "pnp_array_no_ring.gds"
-    layout.write(str(path))
-    assert check(path, cell="pnp_array") != []
+    problems = check(without_own_tap(pnp_array_gds, "pnp_array", tmp_path), cell="pnp_array")
+    assert problems and "no valid p+ ring" in problems[0]
+
+
+def test_guard_ring_cell_passes(guard_ring_gds):
+    assert check(guard_ring_gds, cell="guard_ring") == []
+
+
+def test_guard_ring_cell_without_rings_fails(guard_ring_gds, tmp_path):
+    problems = check(without_own_tap(guard_ring_gds, "guard_ring", tmp_path), cell="guard_ring")
+    assert problems and "no valid n+ ring" in problems[0]
