@@ -4,7 +4,10 @@
 
 from dataclasses import dataclass
 
-from oshprim import rules
+import klayout.db as db
+
+from oshprim import rules, spice
+from oshprim.layout import magic
 from oshprim.layout.magic import Rect, paint, label
 
 # ----------------------------------------------------------------------------
@@ -96,7 +99,6 @@ def tcl(shape, port=None):
     return lines
 
 
-
 # ----------------------------------------------------------------------------
 # Sign-off cell: a diode-connected PMOS in an n+ ring, inside a p+ ring
 # ----------------------------------------------------------------------------
@@ -122,19 +124,12 @@ def cell_geometry():
 
 
 def render():
-    from jinja2 import Environment, PackageLoader, StrictUndefined
-
-    environment = Environment(loader=PackageLoader("oshprim"), undefined=StrictUndefined,
-                              keep_trailing_newline=True)
-    return environment.get_template("guard_ring.spice.j2").render(device=PFET)
+    return spice.render("guard_ring", device=PFET)
 
 
-def tcl_cell(mag_dir, gds_dir):
-    from pathlib import Path
-
+def tcl_cell():
     device, inner, outer = cell_geometry()
-    lines = ["drc off", "load guard_ring -silent", "box values 0 0 0 0",
-             f"box position {device.x1:.3f}um {device.y1:.3f}um",
+    lines = [f"box position {device.x1:.3f}um {device.y1:.3f}um",
              f"magic::gencell sky130::{PFET} M1 {PFET_PARAMS}"]
 
     # drain to gate, source out to the n+ ring
@@ -143,24 +138,11 @@ def tcl_cell(mag_dir, gds_dir):
 
     lines += tcl(inner, port=2) + tcl(outer, port=3)
     lines += label(Rect(PFET_DRAIN.x1, PFET_DRAIN.y1, PFET_DRAIN.x2, PFET_DRAIN.y1 + 0.5), "D", "metal1", 1)
-    lines += ["select top cell", f"cd {Path(mag_dir).resolve()}", "save guard_ring",
-              f"gds write {Path(gds_dir).resolve()}/guard_ring.gds"]
     return lines
 
 
 def build(out_dir="build"):
-    from pathlib import Path
-
-    import klayout.db as db
-
-    from oshprim.layout import magic
-
-    out_dir = Path(out_dir)
-    for folder in ("spice", "mag", "gds", "magic"):
-        (out_dir / folder).mkdir(parents=True, exist_ok=True)
-    (out_dir / "spice" / "guard_ring.spice").write_text(render())
-    magic.run(tcl_cell(out_dir / "mag", out_dir / "gds"), out_dir / "magic", "guard_ring")
-    gds = out_dir / "gds" / "guard_ring.gds"
+    gds = magic.build(out_dir, "guard_ring", render(), tcl_cell())
 
     # the wiring above assumes the kit generator's cell size
     layout = db.Layout()

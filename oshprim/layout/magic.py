@@ -96,3 +96,19 @@ def run(lines, work_dir, name):
         tail = "\n".join(output.strip().splitlines()[-15:])
         raise MagicError(f"Magic failed on {script}:\n{tail}")
     return output
+
+
+# ----------------------------------------------------------------------------
+# One cell's views
+# ----------------------------------------------------------------------------
+def build(out_dir, cell, spice, drawing):
+    """Writes the cell's SPICE, .mag and GDS under out_dir and returns the GDS path."""
+    out_dir = Path(out_dir)
+    for folder in ("spice", "mag", "gds", "magic"):
+        (out_dir / folder).mkdir(parents=True, exist_ok=True)
+    (out_dir / "spice" / f"{cell}.spice").write_text(spice)
+    gds = (out_dir / "gds" / f"{cell}.gds").resolve()
+    lines = ["drc off", f"load {cell} -silent", "box values 0 0 0 0", *drawing,
+             "select top cell", f"cd {(out_dir / 'mag').resolve()}", f"save {cell}", f"gds write {gds}"]
+    run(lines, out_dir / "magic", cell)
+    return out_dir / "gds" / f"{cell}.gds"

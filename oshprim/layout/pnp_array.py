@@ -4,11 +4,7 @@
 
 from dataclasses import dataclass
 from fractions import Fraction
-from pathlib import Path
-
-from jinja2 import Environment, PackageLoader, StrictUndefined
-
-from oshprim import rules
+from oshprim import rules, spice
 from oshprim.layout import guard_ring, magic
 from oshprim.layout.magic import Rect, paint, label
 
@@ -126,22 +122,20 @@ def ring(params):
 # ----------------------------------------------------------------------------
 def render(params=None):
     params = check(params)
-    environment = Environment(loader=PackageLoader("oshprim"), undefined=StrictUndefined,
-                              keep_trailing_newline=True)
-    return environment.get_template("pnp_array.spice.j2").render(ratio=params["ratio"], units=units(params))
+    return spice.render("pnp_array", ratio=params["ratio"], units=units(params))
 
 
 # ----------------------------------------------------------------------------
 # Magic Tcl
 # ----------------------------------------------------------------------------
-def tcl(params=None, mag_dir="build/mag", gds_dir="build/gds"):
+def tcl(params=None):
     params = check(params)
     cells = units(params)
     box = outline(params)
     shape = ring(params)
     mid = UNIT / 2
     half = BRIDGE / 2
-    lines = ["drc off", "load pnp_array -silent", "box values 0 0 0 0"]
+    lines = []
 
     # units through the kit's generator
     for unit in cells:
@@ -207,10 +201,6 @@ def tcl(params=None, mag_dir="build/mag", gds_dir="build/gds"):
     lines += label(e1, "E1", "metal3", 1)
     lines += label(Rect(pad.x1, pad.y1, pad.x1 + 1.0, pad.y1 + 1.0), "E2", "metal2", 2)
     lines += label(vss, "VSS", "metal1", 3)
-
-    # write the views
-    lines += ["select top cell", f"cd {Path(mag_dir).resolve()}", "save pnp_array",
-              f"gds write {Path(gds_dir).resolve()}/pnp_array.gds"]
     return lines
 
 
@@ -218,10 +208,4 @@ def tcl(params=None, mag_dir="build/mag", gds_dir="build/gds"):
 # Build
 # ----------------------------------------------------------------------------
 def build(out_dir="build", params=None):
-    """Writes spice/, mag/ and gds/ views under out_dir and returns the GDS path."""
-    out_dir = Path(out_dir)
-    for folder in ("spice", "mag", "gds", "magic"):
-        (out_dir / folder).mkdir(parents=True, exist_ok=True)
-    (out_dir / "spice" / "pnp_array.spice").write_text(render(params))
-    magic.run(tcl(params, out_dir / "mag", out_dir / "gds"), out_dir / "magic", "pnp_array")
-    return out_dir / "gds" / "pnp_array.gds"
+    return magic.build(out_dir, "pnp_array", render(params), tcl(params))
