@@ -1,0 +1,226 @@
+# ============================================================================
+# bench.py    ngspice runs with the xhigh_po temperature restored
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from oshprim.analysis import ModelError, read_cards
+from oshprim.passives import XHIGH_PO, xhigh_po_models
+
+# ----------------------------------------------------------------------------
+# Kit device and wrapper names
+# ----------------------------------------------------------------------------
+WRAPPER      = "oshprim_tc_"
+MODEL_FILE   = "models_resistors.spice"
+SPICE_INIT   = ("set ngbehavior=hsa", "set num_threads=1")
+
+_FIGURE      = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+_FAILURE     = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|no convergence|"
+                          r"timestep too small|singular matrix|could not find a valid modelname", re.I)
+_DEVICE      = re.compile(rf"^{XHIGH_PO}(_\d+p\d+)?$", re.I)
+
+
+class BenchError(RuntimeError):
+    """A run that gave no figures that can be trusted."""
+
+
+# ============================================================================
+# The kit's body coefficients
+# ============================================================================
+
+def header_files(header):
+    """The files that a signoff header includes, in order."""
+    files = []
+    for card in read_cards(header):
+        words = card.text.split()
+        if words[0].lower() in (".include", ".inc") and len(words) == 2:
+            files.append(Path(words[1].strip("\"'")))
+    return files
+
+
+def kit_models(header):
+    """The xhigh_po coefficients from the one model file that the header includes."""
+    found = [path for path in header_files(header) if path.name == MODEL_FILE]
+    if len(found) != 1:
+        raise ModelError(f"{header} includes {len(found)} files named {MODEL_FILE}, not one")
+    return xhigh_po_models(read_cards(found[0]))
+
+
+# ============================================================================
+# Netlist rewrite
+# ============================================================================
+
+def _joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _device_word(words):
+    """Index of the subcircuit name on an X line: the last word that is no parameter."""
+    plain = [index for index, word in enumerate(words) if "=" not in word]
+    return plain[-1] if len(plain) > 1 else None
+
+
+def wrapper(device, models, temp):
+    body, bias = models.body, models.length_bias
+    step = f"({temp:g} - {body.tnom})"
+    width = " w=w" if device.lower() == XHIGH_PO else ""
+    return "\n".join([
+        f".subckt {WRAPPER}{device} r0 r1 sub l=1 w=1 mult=1",
+        f".param tc_factor = {{1 + ({body.tc1})*{step} + ({body.tc2})*{step}*{step}}}",
+        f"x0 r0 r1 sub {device} l={{{bias} + (l - {bias})*tc_factor}}{width} mult=mult",
+        f".ends {WRAPPER}{device}",
+    ])
+
+
+def restore(netlist, temp, models):
+    """The netlist with every xhigh_po instance calling a wrapper scaled for temp."""
+    lines, used = [], []
+    for line in _joined(netlist):
+        words = line.split()
+        if words and words[0][0] in "xX":
+            index = _device_word(words)
+            if index is not None and _DEVICE.match(words[index]):
+                device = words[index].lower()
+                if device not in used:
+                    used.append(device)
+                words[index] = WRAPPER + device
+                line = " ".join(words)
+        lines.append(line)
+    wrappers = [wrapper(device, models, temp) for device in used]
+    return "\n".join(lines + [""] + wrappers) + "\n", len(used) > 0
+
+
+def count_devices(netlist):
+    count = 0
+    for line in _joined(netlist):
+        words = line.split()
+        if words and words[0][0] in "xX":
+            index = _device_word(words)
+            count += index is not None and bool(_DEVICE.match(words[index]))
+    return count
+
+
+# ============================================================================
+# One ngspice run
+# ============================================================================
+
+def compose(deck_text, header, netlist):
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].strip():
+        raise BenchError("the deck has no title line")
+    body = [line for line in lines[1:]
+            if not re.match(r"\s*\.(include|inc|lib)\b", line, re.I)]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
+def parse_figures(output):
+    figures = {}
+    for line in output.splitlines():
+        match = _FIGURE.match(line)
+        if not match:
+            continue
+        name, text = match[1], match[2]
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"figure {name} is not a number: {text}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} is {text}")
+        if name in figures:
+            raise BenchError(f"figure {name} is printed twice")
+        figures[name] = value
+    return figures
+
+
+def run(deck_text, header, netlist_text, folder):
+    """Runs one deck on one netlist in folder and returns its figures."""
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "netlist.spice").write_text(netlist_text)
+    (folder / "run.sp").write_text(compose(deck_text, header, "netlist.spice"))
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+
+    environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder.resolve())}
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=environment, stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+
+    failures = [line.strip() for line in output.splitlines() if _FAILURE.search(line)]
+    if result.returncode != 0 or failures:
+        why = failures[0] if failures else f"exit code {result.returncode}"
+        raise BenchError(f"ngspice failed in {folder}: {why}")
+    figures = parse_figures(result.stdout)
+    if not figures:
+        raise BenchError(f"ngspice printed no figures in {folder}")
+    return figures
+
+
+# ============================================================================
+# Signoff command bench
+# ============================================================================
+
+def environment_value(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def measure(deck, flat=False):
+    """Figures of a deck run on signoff's netlist with the kit's R(T) restored."""
+    deck_text = Path(deck).read_text()
+    header = Path(environment_value("SIGNOFF_HEADER"))
+    netlist = Path(environment_value("SIGNOFF_NETLIST")).read_text()
+    folder = Path(environment_value("SIGNOFF_DIR"))
+    temp = float(environment_value("SIGNOFF_TEMP"))
+
+    restored, _ = restore(netlist, temp, kit_models(header))
+    figures = run(deck_text, header, restored, folder / "restored")
+    if flat:
+        figures.update({f"{name}_flat": value
+                        for name, value in run(deck_text, header, netlist, folder / "flat").items()})
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m oshprim.bench",
+                                     description="Run a deck on signoff's netlist with the xhigh_po "
+                                                 "temperature coefficient restored.")
+    parser.add_argument("deck")
+    parser.add_argument("--flat", action="store_true", help="also run the netlist as ngspice leaves it")
+    parser.add_argument("--compare", help="add the hand comparison of this cell")
+    arguments = parser.parse_args(argv)
+
+    from oshprim import passives
+    try:
+        if arguments.compare and arguments.compare not in passives.COMPARISONS:
+            raise BenchError(f"no hand comparison for {arguments.compare}")
+        figures = measure(arguments.deck, arguments.flat)
+        if arguments.compare:
+            figures.update(passives.COMPARISONS[arguments.compare](figures))
+    except (BenchError, ModelError, OSError, KeyError, ValueError) as error:
+        print(f"bench: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

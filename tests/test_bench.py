@@ -1,0 +1,174 @@
+# ============================================================================
+# test_bench.py    xhigh_po temperature restoration and the deck runner
+# ============================================================================
+
+import pytest
+
+from cases import kit_header
+from oshprim import bench, passives
+from oshprim.analysis import ModelError
+
+UNIT_DECK = """** one xhigh_po unit
+vlow b 0 0.7
+iforce 0 a 1u
+.control
+op
+let r = (v(a) - v(b)) / 1u / 1000
+echo "resistance_kohm = $&r"
+.endc
+.end
+"""
+UNIT = "xr a b 0 sky130_fd_pr__res_xhigh_po_0p69 l=2.14\n"
+
+# The restored unit matches the kit's equations to 1e-6 at these points, and a
+# lost restoration or a sign error moves it by 14 % or more.
+RESTORED_TOLERANCE = 0.001
+
+
+# ----------------------------------------------------------------------------
+# Kit coefficients
+# ----------------------------------------------------------------------------
+def test_kit_coefficients_are_read(tmp_path):
+    models = bench.kit_models(kit_header.write(tmp_path))
+    assert "sw_sky130_fd_pr__res_xhigh_po_rs" in models.body.tc1
+    assert models.body.factor(125, {"sw_sky130_fd_pr__res_xhigh_po_rs": 2000}) == pytest.approx(
+        1 - 2.47e-3 * 100 + 2.7e-6 * 100 ** 2)
+    assert models.head.factor(25) == 1
+    assert models.length_bias == pytest.approx(0.0592)
+
+
+def _broken_models(tmp_path, old, new):
+    text = (kit_header.KIT / "continuous" / "models_resistors.spice").read_text()
+    assert old in text
+    path = tmp_path / "models_resistors.spice"
+    path.write_text(text.replace(old, new))
+    return kit_header.write(tmp_path, models=path)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (".model resbody r", "* no body model", "0 resbody"),
+    ("tc2 = 2.7e-6 tnom = 25", "tnom = 25", "lacks tc2"),
+    ("leff = {l-0.0592}", "leff = {l*0.99}", "not l minus"),
+    (".subckt  sky130_fd_pr__res_xhigh_po r0", ".subckt  nokit_res r0", "no subcircuit"),
+])
+def test_garbled_kit_file_fails(tmp_path, old, new, words):
+    with pytest.raises(ModelError, match=words):
+        bench.kit_models(_broken_models(tmp_path, old, new))
+
+
+def test_header_without_model_file_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n.temp 27\n")
+    with pytest.raises(ModelError, match="0 files"):
+        bench.kit_models(header)
+
+
+# ----------------------------------------------------------------------------
+# Netlist rewrite
+# ----------------------------------------------------------------------------
+NETLIST = """.subckt cell A0 A1 VSS
+X0 A0 n1 VSS sky130_fd_pr__res_xhigh_po_0p69 l=2.14
+X1 n1 A1 VSS
++ sky130_fd_pr__res_xhigh_po_0p69 l=2.14
+X2 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=2.14
+X3 A0 A1 VSS sky130_fd_pr__res_high_po_0p69 l=2.14
+R1 A0 A1 sky130_fd_pr__res_xhigh_po_0p69
+.ends cell
+"""
+
+
+def test_every_xhigh_po_instance_is_wrapped(tmp_path):
+    models = bench.kit_models(kit_header.write(tmp_path))
+    text, changed = bench.restore(NETLIST, -40, models)
+    assert changed
+    lines = text.splitlines()
+    assert lines[1].split()[4] == "oshprim_tc_sky130_fd_pr__res_xhigh_po_0p69"
+    assert lines[2].split()[4] == "oshprim_tc_sky130_fd_pr__res_xhigh_po_0p69"
+    assert lines[3].split()[4] == "oshprim_tc_sky130_fd_pr__res_xhigh_po"
+    assert lines[4].split()[4] == "sky130_fd_pr__res_high_po_0p69"
+    assert lines[5].startswith("R1 ")
+    assert text.count(".subckt oshprim_tc_") == 2
+    assert bench.count_devices(NETLIST) == 3
+
+
+def test_netlist_without_xhigh_po_is_left_alone(tmp_path):
+    models = bench.kit_models(kit_header.write(tmp_path))
+    text, changed = bench.restore("X1 a b mim\n", 27, models)
+    assert not changed and ".subckt" not in text
+
+
+# ----------------------------------------------------------------------------
+# One unit against the kit's equations (a second simulation)
+# ----------------------------------------------------------------------------
+def _simulate(tmp_path, temp, restored):
+    header = kit_header.write(tmp_path, "tt", temp)
+    netlist = bench.restore(UNIT, temp, bench.kit_models(header))[0] if restored else UNIT
+    return bench.run(UNIT_DECK, header, netlist, tmp_path / f"run_{temp}_{restored}")["resistance_kohm"]
+
+
+def _hand(temp, restored):
+    units = passives.string(passives.kit("tt"), 0.69, 2.14, 1, temp, 1e-6, 0.7, restored)
+    return passives.resistance(units) / 1e3
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_restored_unit_follows_the_kit_coefficient(tmp_path, temp):
+    assert _simulate(tmp_path, temp, True) == pytest.approx(_hand(temp, True), rel=RESTORED_TOLERANCE)
+
+
+@pytest.mark.parametrize("temp, low, high", [(-40, -16.0, -13.0), (125, 25.0, 30.0)])
+def test_flat_unit_misses_by_the_kit_coefficient(tmp_path, temp, low, high):
+    flat = _simulate(tmp_path, temp, False)
+    miss = 100 * (flat / _hand(temp, True) - 1)
+    assert low < miss < high
+    assert flat == pytest.approx(_hand(temp, False), rel=RESTORED_TOLERANCE)
+
+
+# ----------------------------------------------------------------------------
+# Runs that must fail
+# ----------------------------------------------------------------------------
+def test_deck_with_an_error_fails(tmp_path):
+    header = kit_header.write(tmp_path)
+    deck = UNIT_DECK.replace("let r = (v(a)", "let r = (v(nonode)")
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        bench.run(deck, header, UNIT, tmp_path / "run")
+
+
+def test_deck_without_figures_fails(tmp_path):
+    header = kit_header.write(tmp_path)
+    deck = UNIT_DECK.replace('echo "resistance_kohm = $&r"', "")
+    with pytest.raises(bench.BenchError, match="no figures"):
+        bench.run(deck, header, UNIT, tmp_path / "run")
+
+
+def test_deck_without_title_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="title"):
+        bench.compose("\n.end\n", "header.spice", "netlist.spice")
+
+
+@pytest.mark.parametrize("output, words", [
+    ("a = nan\n", "nan"),
+    ("a = 1\na = 2\n", "twice"),
+    ("a = 1.0x\n", "not a number"),
+])
+def test_garbled_figures_fail(output, words):
+    with pytest.raises(bench.BenchError, match=words):
+        bench.parse_figures(output)
+
+
+def test_missing_signoff_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main(["benches/resistor_array.sp"]) == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_unknown_comparison_fails(capsys):
+    assert bench.main(["benches/resistor_array.sp", "--compare", "nocell"]) == 1
+    assert "no hand comparison" in capsys.readouterr().err
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(bench.BenchError, match="not on PATH"):
+        bench.run(UNIT_DECK, "header.spice", UNIT, tmp_path / "run")
