@@ -81,8 +81,10 @@ A finding whose test belongs to a part not built yet names the row of
      - serious
      - At most 1 pF of MIM on PG, further tiles on PC. The start-up device
        stays on to 40 % of the tail current and sinks at least 1.3 uA.
-     - Not built. Pending rows ``ptat_bias:spec:startup_time`` and
-       ``oshprim:primitive:mim_tile``.
+     - Tile built: mim_tile is 499.9 fF, so two tiles on PG stay within
+       1 pF, and its extracted capacitance meets the kit's model within 3 %
+       (row ``mim_tile_capacitance``). The start-up row is not built:
+       pending row ``ptat_bias:spec:startup_time``.
    * - DR-7
      - A check that reads layouts finds none on a clean checkout, and in a
        fault's copy it reads the clean build.
@@ -99,8 +101,8 @@ A finding whose test belongs to a part not built yet names the row of
 
 The second review read the plan and the specification and simulated
 nothing. Both of its cases hold for the plan as written. The parts that they
-bear on are not built yet, so no simulation could show them, and each rule is
-carried in the reason of a pending row until its part exists.
+bear on are not built yet, so no simulation could show them. Each rule is now
+a locked row of the specification, pending until its part exists.
 
 .. list-table::
    :header-rows: 1
@@ -118,16 +120,21 @@ carried in the reason of a pending row until its part exists.
      - Project rows on the extracted cell for each output near 1.0 uA at
        tt, 27 C, and for V(S2) - V(E2) against (kT/q) ln 8 at every corner
        and temperature.
-     - Not built. Pending row ``ptat_bias:spec:dvbe_error``, whose reason
-       carries the rule.
+     - Not built. The rules are the locked rows ``output_current`` and
+       ``resistor_voltage_error``, pending as
+       ``ptat_bias:spec:output_current`` and
+       ``ptat_bias:spec:resistor_voltage_error``. The resistor itself is
+       held to its hand figure by the rows of section 3.
    * - SR-2
      - Self-start is only tested at 1.8 V. A start-up path that pulls PC
        only to 1.05 V starts the cell at 1.8 V and can stall at 1.62 V.
      - The zero-state and start-up benches also run at 1.62 V and 1.98 V
        over every corner and temperature, as project rows with the same
        limits.
-     - Not built. Pending rows ``ptat_bias:spec:startup_time`` and
-       ``ptat_bias:spec:zero_state_escape``, whose reasons carry the rule.
+     - Not built. The rules are the locked rows ``startup_time_supply`` and
+       ``zero_state_escape_supply``, pending as
+       ``ptat_bias:spec:startup_time_supply`` and
+       ``ptat_bias:spec:zero_state_escape_supply``.
 
 3. Figures of the built parts
 =============================
@@ -173,3 +180,72 @@ but it shows that Q1 and Q2 mismatch moves the PTAT current by up to about
 The split of the clean error at tt, 27 C in the hand analysis is +0.71
 points from VAR, +0.31 from ISE and NE, +0.10 from IKF, +0.09 from NF and
 -0.06 from BF, with the series resistances below 0.01 points each.
+
+The resistor and the MIM tile are compared with hand figures from the kit's
+model equations (``oshprim/passives.py``) in the tables below. The bench
+figures come from the signoff run of ``make test`` on the extracted netlists
+with wire resistance, through ``oshprim.bench`` with the xhigh_po temperature
+coefficient restored. The first table gives R of resistor_array, 1 uA forced
+with its low end at 0.7 V, at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - temperature
+     - hand, restored
+     - bench, restored
+     - bench, flat
+     - flat against hand
+   * - -40 C
+     - 62.95 kOhm
+     - 63.32 kOhm (+0.58 %)
+     - 54.29 kOhm
+     - -13.8 %
+   * - 27 C
+     - 53.71 kOhm
+     - 54.07 kOhm (+0.68 %)
+     - 54.33 kOhm
+     - +1.2 %
+   * - 125 C
+     - 42.16 kOhm
+     - 42.53 kOhm (+0.86 %)
+     - 54.07 kOhm
+     - +28.3 %
+
+The extracted netlist adds about 0.36 kOhm of strap and head wiring, which the
+hand figure leaves out. It is the whole of the error at each point, and it is
+the same at tt, ss and ff because no corner of the specification sets the
+kit's resistor or capacitor corner. Without the restoration the resistor
+reads 13.8 % low at -40 C and 28.3 % high at 125 C, which the row
+``resistor_array_resistance`` (2 %) catches.
+
+The second table gives the mismatch and capacitance figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - hand
+     - signoff bench
+     - limit
+   * - sigma of RA / RB - 1 of resistor_pair, 30 samples, tt, -40, 27 and
+       125 C (stretch row ``resistor_pair_ratio_spread``)
+     - 1.73, 1.86, 2.09 %
+     - 1.44, 1.54, 1.73 %
+     - none
+   * - mim_tile capacitance at 1 MHz, every corner
+     - 499.9 fF
+     - 504.5 fF (+0.92 %)
+     - 3 %
+   * - mim_tile_2x2 capacitance at 1 MHz, every corner
+     - 1999.6 fF
+     - 2020.7 fF (+1.05 %)
+     - 3 %
+
+The sampled sigma of the pair is 17 % below the hand figure at every
+temperature, within what 30 samples allow (about 13 % for one sigma). The
+same seeds are drawn at each temperature, so the shortfall repeats. The MIM
+excess is the metal4 to metal3 coupling that Magic extracts through the capm
+plate, 4.6 fF in mim_tile with the single via3 column of its top plate.

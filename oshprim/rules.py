@@ -33,3 +33,6 @@ TAP_SPACING   = 0.27    # diff/tap.3
 CONTACT       = 0.17    # licon, mcon
 TAP_WIDTH     = 0.41    # licon plus 0.12 on both sides
 NWELL_TAP_ENC = 0.18    # nwell.5
+CAPM_SPACING  = 0.84    # capm.2a
+M4_WIDTH      = 0.30    # met4.1
+M4_WIDE_SPACE = 0.40    # met4.5a, next to metal4 wider than 3 um

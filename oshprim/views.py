@@ -6,12 +6,24 @@ import argparse
 import sys
 from pathlib import Path
 
-from oshprim.layout import guard_ring, magic, pnp_array
+from oshprim.layout import guard_ring, magic, mim_tile, pnp_array, resistor_array
 
 PRIMITIVES = {
-    "guard_ring": guard_ring,
-    "pnp_array":  pnp_array,
+    "guard_ring":     guard_ring,
+    "pnp_array":      pnp_array,
+    "resistor_array": resistor_array,
+    "mim_tile":       mim_tile,
 }
+
+# a primitive with a CELLS table builds one cell for each of its entries
+CELLS = {cell: module for name, module in PRIMITIVES.items() for cell in getattr(module, "CELLS", [name])}
+
+
+def build(cell, out_dir):
+    module = CELLS[cell]
+    if hasattr(module, "CELLS"):
+        return module.build(out_dir, module.CELLS[cell], cell)
+    return module.build(out_dir)
 
 
 def main(argv=None):
@@ -20,14 +32,14 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     args = parser.parse_args(argv)
 
-    names = args.cells or list(PRIMITIVES)
-    unknown = [name for name in names if name not in PRIMITIVES]
+    names = args.cells or list(CELLS)
+    unknown = [name for name in names if name not in CELLS]
     if unknown:
-        print(f"views: no primitive named {', '.join(unknown)}", file=sys.stderr)
+        print(f"views: no cell named {', '.join(unknown)}", file=sys.stderr)
         return 2
     for name in names:
         try:
-            gds = PRIMITIVES[name].build(Path(args.out))
+            gds = build(name, Path(args.out))
         except (ValueError, magic.MagicError) as error:
             print(f"views: {name}: {error}", file=sys.stderr)
             return 1

@@ -1,0 +1,106 @@
+# ============================================================================
+# test_signoff_benches.py    hand figures against the benches of signoff
+# ============================================================================
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from oshprim import passives, views
+from oshprim.layout import mim_tile, resistor_array
+
+ROOT    = Path(__file__).resolve().parents[1]
+CONFIG  = "signoff/ptat_bias.toml"
+TIMEOUT = 600
+
+_LINE = re.compile(r"^(\w+) (\w+)( temp=(\S+))?( mismatch)?: (.*)$")
+
+
+def simulate(bench, temps=None, samples=0):
+    """Figures that signoff sim prints for a bench at tt, on the extracted netlist."""
+    cell = {"resistor_pair_mismatch": "resistor_pair"}.get(bench, bench)
+    if not (ROOT / "build" / "gds" / f"{cell}.gds").is_file():
+        views.build(cell, ROOT / "build")
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", str(samples)]
+    if temps:
+        command += ["--at", "temp=" + ",".join(str(temp) for temp in temps)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    assert "Extracted netlists" in log, log
+
+    found = {}
+    for line in done.stdout.splitlines():
+        match = _LINE.match(line)
+        if not match or match[1] != bench:
+            continue
+        temp = float(match[4]) if match[4] else 27.0
+        figures = {}
+        for item in match[6].split(", "):
+            name, _, value = item.partition("=")
+            sigma = re.search(r"\(sigma ([-+.\deE]+)\)", value)
+            figures[name] = float(sigma[1]) if sigma else float(value)
+        found[temp] = figures
+    assert found, log
+    return found
+
+
+def _hand(temp, restored=True):
+    params = resistor_array.check({})
+    units = passives.string(passives.kit("tt"), params["width"], params["length"], 8, temp, 1e-6, 0.7, restored)
+    return passives.resistance(units) / 1e3
+
+
+# ----------------------------------------------------------------------------
+# resistor_array
+# ----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def resistor_figures():
+    return simulate("resistor_array", [-40, 27, 125])
+
+
+@pytest.mark.parametrize("temp", [-40, 27, 125])
+def test_restored_resistance_meets_the_hand_figure(resistor_figures, temp):
+    assert resistor_figures[temp]["resistance_a_kohm"] == pytest.approx(_hand(temp), rel=0.02)
+
+
+@pytest.mark.parametrize("temp", [-40, 27, 125])
+def test_flat_resistance_meets_the_flat_hand_figure(resistor_figures, temp):
+    assert resistor_figures[temp]["resistance_a_kohm_flat"] == pytest.approx(_hand(temp, restored=False), rel=0.02)
+
+
+@pytest.mark.parametrize("temp, low, high", [(-40, -17.0, -11.0), (27, 0.0, 2.0), (125, 22.0, 33.0)])
+def test_flat_resistance_misses_by_the_kit_coefficient(resistor_figures, temp, low, high):
+    # a lost restoration reads as the flat figure, about 15 % low at -40 C and 28 % high at 125 C
+    missed = 100 * (resistor_figures[temp]["resistance_a_kohm_flat"] / _hand(temp) - 1)
+    assert low < missed < high
+
+
+def test_core_resistor_is_near_54_kohm(resistor_figures):
+    assert resistor_figures[27.0]["resistance_a_kohm"] == pytest.approx(53.8, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Interleaved pair over mismatch
+# ----------------------------------------------------------------------------
+def test_pair_ratio_sigma_meets_the_kit_mismatch_coefficient():
+    figures = simulate("resistor_pair_mismatch", [27], samples=30)[27.0]
+    params = resistor_array.check(resistor_array.CELLS["resistor_pair"])
+    units = passives.string(passives.kit("tt"), params["width"], params["length"], 8, 27, 1e-6, 0.7)
+    hand = 100 * 2 ** 0.5 * passives.relative_sigma(passives.kit("tt"), units)
+
+    # 30 samples leave the sampled sigma about 13 % uncertain, one sigma
+    assert 0.7 < figures["ratio_error_pct"] / hand < 1.4, (figures, hand)
+
+
+# ----------------------------------------------------------------------------
+# mim_tile
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("cell, tiles", [("mim_tile", 1), ("mim_tile_2x2", 4)])
+def test_capacitance_meets_the_hand_figure(cell, tiles):
+    figures = simulate(cell)[27.0]
+    params = mim_tile.check(mim_tile.CELLS[cell])
+    hand = tiles * passives.mim_capacitance(passives.kit("tt"), params["width"], params["length"]) * 1e15
+    assert figures["capacitance_ff"] == pytest.approx(hand, rel=0.03)

@@ -4,16 +4,48 @@ oshprim draws compact SKY130 layout primitives and, from them, `ptat_bias`, a se
 
 ## 1. Cells
 
-The cells below are planned. The state column says which checks of `signoff` pass on each; every item still open is kept in `signoff/pending`, which CI prints.
+The cells are listed below. Areas are the bounding boxes that `signoff run signoff/ptat_bias.toml` reports as CELL.area_um2 in the run of `make test`. The state column says which checks of `signoff` pass on each cell, and every item still open is kept in `signoff/pending`, which CI prints.
 
-| cell | contents | state |
-|---|---|---|
-| pnp_array | 3 x 3 units of sky130_fd_pr__pnp_05v5_W3p40L3p40 at the kit's 6.44 um step, Q1 in the centre and eight Q2 units around it, outer p+ guard ring | DRC, LVS, extraction and its own dVBE row pass |
-| guard_ring | closed p+ rings on VSS and n+ rings in n-well on VDD around any box, drawn by every primitive; checked as a diode-connected pfet_01v8_lvt in an n+ ring inside a p+ ring | DRC, LVS and the guard-ring check pass |
-| resistor_array | interdigitated res_xhigh_po units with dummies and ring | not built |
-| mim_tile | abutting cap_mim_m3_1 tile | not built |
-| mirror | PMOS bank with cascodes, NMOS pair and tail | not built |
-| ptat_bias | amplifier-assisted dVBE core and four cascoded outputs | not built |
+| cell | contents | area (um2) | state |
+|---|---|---|---|
+| pnp_array | 3 x 3 units of sky130_fd_pr__pnp_05v5_W3p40L3p40 at the kit's 6.44 um step, Q1 in the centre and eight Q2 units around it, outer p+ guard ring | 470.46 | DRC, LVS, extraction and its own dVBE row pass |
+| guard_ring | closed p+ rings on VSS and n+ rings in n-well on VDD around any box, drawn by every primitive; checked as a diode-connected pfet_01v8_lvt in an n+ ring inside a p+ ring | 33.30 | DRC, LVS and the guard-ring check pass |
+| resistor_array | R of the core, eight sky130_fd_pr__res_xhigh_po_0p69 units (l = 2.14 um) in series by metal2 straps, pattern DAAAAAAAAD, dummies on VSS, p+ ring; 53.7 kOhm at tt, 27 C | 111.71 | DRC, LVS, extraction and its resistance row pass |
+| resistor_pair | two resistors of eight such units interleaved as DABABABABABABABABD, for the trimmed taps | 189.67 | DRC, LVS, extraction and its resistance rows pass |
+| mim_tile | one 15.66 x 15.66 um sky130_fd_pr__cap_mim_m3_1 tile, 499.9 fF, bottom plate on metal3 and top plate on metal4, abutting on all four sides | 300.29 | DRC, LVS, extraction and its capacitance row pass |
+| mim_tile_2x2 | four mim_tile abutted, 2.0 pF | 1201.2 | DRC, LVS, extraction and its capacitance row pass |
+| mirror | PMOS bank with cascodes, NMOS pair and tail | | not built |
+| ptat_bias | amplifier-assisted dVBE core and four cascoded outputs | | not built |
+
+### 1.1 Ports
+
+The passive cells have the ports below. A resistor runs from its port 0 to its port 1.
+
+| cell | ports |
+|---|---|
+| resistor_array | A0 A1 VSS |
+| resistor_pair | A0 A1 B0 B1 VSS |
+| mim_tile, mim_tile_2x2 | TOP (metal4) BOT (metal3) |
+
+### 1.2 Generator parameters
+
+The generators refuse a parameter outside the ranges below with a message that names it.
+
+| generator | parameter | default | range |
+|---|---|---|---|
+| resistor_array | width | 0.69 um | 0.69 um only (sky130_fd_pr__res_xhigh_po_0p69) |
+| resistor_array | length | 2.14 um | 0.51 to 20 um on a 0.01 um grid |
+| resistor_array | pattern | DAAAAAAAAD | D at both ends and nowhere else, resistors A, B, C, E, F in order |
+| mim_tile | width, length | 15.66 um | 2 to 30 um on a 0.005 um grid |
+| mim_tile | columns, rows | 1 | 1 to 8 |
+
+### 1.3 Temperature of the xhigh_po body
+
+ngspice applies no temperature coefficient to the body of res_xhigh_po, so the resistor is flat over temperature in every plain simulation (google/skywater-pdk issue 169). `python -m oshprim.bench DECK` runs a deck as a signoff command bench and restores it. It copies `$SIGNOFF_NETLIST`, points each xhigh_po instance at a wrapper of the kit device whose body length is scaled by 1 + tc1 (T - 25) + tc2 (T - 25)^2 at `$SIGNOFF_TEMP`, with tc1, tc2 and tnom read from the kit's resistor models in `$SIGNOFF_HEADER`, and runs the deck on that copy. `--flat` also runs the netlist unchanged and prints its figures with the suffix `_flat`, and `--compare CELL` adds the hand figures of `oshprim/passives.py`. Every bench of ptat_bias is meant to run through it.
+
+### 1.4 Extraction of the MIM tile
+
+Magic's sky130A extraction counts the metal4 to metal3 overlap (84 aF/um2 and 70.5 aF/um of edge) straight through the capm plate. With the kit generator's full via3 array over the plate this adds 24.3 fF to a 499.9 fF tile, 4.9 % more than the kit's own model gives. The tile therefore contacts its top plate through one column of via3 under a 0.33 um metal4 strip (the generator's `ccov` at its least), which leaves 4.6 fF of this coupling in the extracted netlist. The spreading resistance of the top plate towards that column is modelled neither by the kit nor by the extraction.
 
 ## 2. Set-up and use
 
