@@ -1,0 +1,45 @@
+# ============================================================================
+# test_variants.py    DRC and LVS of other sizes and patterns
+# ============================================================================
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from oshprim.layout import mim_tile, resistor_array
+
+ROOT    = Path(__file__).resolve().parents[1]
+CONFIG  = "tests/cases/variants.toml"
+FOLDER  = ROOT / "build" / "variants"
+TIMEOUT = 600
+
+# cell names as tests/cases/variants.toml lists them
+VARIANTS = {
+    "mim_small": (mim_tile, {"width": 2.0, "length": 2.0, "columns": 3, "rows": 2}),
+    "mim_wide":  (mim_tile, {"width": 30.0, "length": 7.5, "columns": 1, "rows": 2}),
+    "res_five":  (resistor_array, {"length": 0.51, "pattern": "DABCEFABCEFD"}),
+    "res_long":  (resistor_array, {"length": 20.0, "pattern": "DAABBAAD"}),
+}
+
+
+@pytest.fixture(scope="module")
+def checked():
+    shutil.rmtree(FOLDER, ignore_errors=True)
+    for cell, (module, params) in VARIANTS.items():
+        module.build(FOLDER, params, cell)
+    done = subprocess.run(["signoff", "run", CONFIG, "--only", "drc,lvs", "-v"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=TIMEOUT)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log
+    return log
+
+
+@pytest.mark.parametrize("check", ["drc", "lvs"])
+@pytest.mark.parametrize("cell", list(VARIANTS))
+def test_variant_passes(checked, check, cell):
+    section = re.search(rf"^\S+\s+{check}\b.*?(?=^\S|\Z)", checked, re.M | re.S)
+    assert section, checked
+    assert re.search(rf"^\s+pass {cell}:", section[0], re.M), section[0]
