@@ -28,7 +28,7 @@ views: $(VENV)/done
 	$(PYTHON) -m oshprim.views --out build
 	signoff extract $(CONFIG)
 
-RINGED := guard_ring pnp_array resistor_array resistor_pair mim_tile mim_tile_2x2
+RINGED := guard_ring pnp_array resistor_array resistor_pair mim_tile mim_tile_2x2 mirror mirror_nmos
 
 check-rings: $(VENV)/done
 	@for cell in $(RINGED); do \

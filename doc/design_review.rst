@@ -74,8 +74,15 @@ A finding whose test belongs to a part not built yet names the row of
      - serious
      - Mismatch rows locked at every corner and temperature. Units of about
        150 um2 at gm/ID near 6 /V.
-     - Not built. Pending rows ``ptat_bias:spec:output0_mismatch`` to
-       ``ptat_bias:spec:output3_mismatch`` and ``oshprim:primitive:mirror``.
+     - Bank built. The 7.5 x 20 um unit runs at gm/ID = 6.06 /V at tt, 27 C
+       and 1.0 uA (``studies/mirror_sizing/report.md``). The rows
+       ``mirror_output0_mismatch`` to ``mirror_output3_mismatch``
+       hold the extracted mirror bank at every corner and temperature
+       over 30 samples, and ``tests/test_signoff_benches.py`` compares the
+       sampled sigma with the Pelgrom figure at tt, 27 C. The rows of the
+       whole cell are not built: pending rows
+       ``ptat_bias:spec:output0_mismatch`` to
+       ``ptat_bias:spec:output3_mismatch``.
    * - DR-6
      - Several pF of MIM on PG make start-up miss 20 us at -40 C, ss.
      - serious

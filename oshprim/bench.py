@@ -182,9 +182,18 @@ def environment_value(name):
     return value
 
 
-def measure(deck, flat=False):
+def with_params(deck_text, params):
+    """The deck with .param lines for params after its title line."""
+    if not params:
+        return deck_text
+    title, _, rest = deck_text.partition("\n")
+    lines = [f".param {name}={value:.6e}" for name, value in params.items()]
+    return "\n".join([title, *lines, rest])
+
+
+def measure(deck, flat=False, params=None):
     """Figures of a deck run on signoff's netlist with the kit's R(T) restored."""
-    deck_text = Path(deck).read_text()
+    deck_text = with_params(Path(deck).read_text(), params)
     header = Path(environment_value("SIGNOFF_HEADER"))
     netlist = Path(environment_value("SIGNOFF_NETLIST")).read_text()
     folder = Path(environment_value("SIGNOFF_DIR"))
@@ -205,13 +214,20 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--flat", action="store_true", help="also run the netlist as ngspice leaves it")
     parser.add_argument("--compare", help="add the hand comparison of this cell")
+    parser.add_argument("--core-current", action="store_true",
+                        help="set .param core_current to the current that R of the core gives at this temperature")
     arguments = parser.parse_args(argv)
 
     from oshprim import passives
     try:
         if arguments.compare and arguments.compare not in passives.COMPARISONS:
             raise BenchError(f"no hand comparison for {arguments.compare}")
-        figures = measure(arguments.deck, arguments.flat)
+        params = {}
+        if arguments.core_current:
+            params["core_current"] = passives.core_current(float(environment_value("SIGNOFF_TEMP")))
+        figures = measure(arguments.deck, arguments.flat, params)
+        if arguments.core_current:
+            figures["core_current_ua"] = 1e6 * params["core_current"]
         if arguments.compare:
             figures.update(passives.COMPARISONS[arguments.compare](figures))
     except (BenchError, ModelError, OSError, KeyError, ValueError) as error:

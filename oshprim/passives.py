@@ -135,6 +135,10 @@ def kit(corner, library=None):
                models=xhigh_po_models(bodies[0]))
 
 
+# the top of Q2, where the low end of R sits in the core
+CORE_LOW_END = 0.7
+
+
 # ============================================================================
 # xhigh_po unit
 # ============================================================================
@@ -206,6 +210,24 @@ def mim_capacitance(kit_values, width, length):
     perimeter = 2 * (width + length)
     bias = kit_values.cap_bias
     return kit_values.cap_area * (area + bias * perimeter / 2 + bias * bias)
+
+
+# ============================================================================
+# Core current
+# ============================================================================
+
+def core_current(temp, corner="tt", library=None):
+    """(kT/q) ln 8 over R of the resistor_array cell at temp, with the kit's R(T), in A."""
+    from oshprim.analysis import ARRAY_UNITS, thermal_voltage
+    from oshprim.layout import resistor_array
+    params = resistor_array.check(resistor_array.CELLS["resistor_array"])
+    count = params["pattern"].count("A")
+    drop = thermal_voltage(temp) * math.log(ARRAY_UNITS)
+    guess = 1e-6
+    for _ in range(3):
+        units = string(kit(corner, library), params["width"], params["length"], count, temp, guess, CORE_LOW_END)
+        guess = drop / resistance(units)
+    return guess
 
 
 # ============================================================================

@@ -6,13 +6,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from oshprim.layout import guard_ring, magic, mim_tile, pnp_array, resistor_array
+from oshprim.layout import guard_ring, magic, mim_tile, mirror, pnp_array, resistor_array
 
 PRIMITIVES = {
     "guard_ring":     guard_ring,
     "pnp_array":      pnp_array,
     "resistor_array": resistor_array,
     "mim_tile":       mim_tile,
+    "mirror":         mirror,
 }
 
 # a primitive with a CELLS table builds one cell for each of its entries

@@ -172,3 +172,28 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(bench.BenchError, match="not on PATH"):
         bench.run(UNIT_DECK, "header.spice", UNIT, tmp_path / "run")
+
+
+# ----------------------------------------------------------------------------
+# Parameters set by the runner
+# ----------------------------------------------------------------------------
+def test_params_follow_the_title_line():
+    text = bench.with_params("** title\nv1 a 0 {core_current}\n", {"core_current": 1.0e-6})
+    assert text.splitlines()[:3] == ["** title", ".param core_current=1.000000e-06", "v1 a 0 {core_current}"]
+
+
+def test_no_params_leave_the_deck_alone():
+    assert bench.with_params(UNIT_DECK, {}) == UNIT_DECK
+
+
+def test_core_current_reaches_the_deck(tmp_path):
+    deck = "** current\nv1 a 0 {core_current}\nr1 a 0 1\n.control\nop\necho \"volts = $&v(a)\"\n.endc\n.end\n"
+    text = bench.with_params(deck, {"core_current": passives.core_current(27)})
+    figures = bench.run(text, kit_header.write(tmp_path), "", tmp_path / "run")
+    assert figures["volts"] == pytest.approx(passives.core_current(27), rel=1e-5)
+
+
+def test_core_current_without_temperature_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert bench.main(["benches/mirror.sp", "--core-current"]) == 1
+    assert "SIGNOFF_TEMP is not set" in capsys.readouterr().err

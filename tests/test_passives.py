@@ -138,3 +138,23 @@ def test_capacitance_error_is_taken_both_ways(monkeypatch, cell, tiles, simulate
     found = passives.COMPARISONS[cell]({"capacitance_ff": tiles * simulated})
     assert found["hand_ff"] == pytest.approx(tiles * 499.9122, rel=1e-5)
     assert found["capacitance_error_pct"] == pytest.approx(100 * abs(simulated / 499.9122 - 1), rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Core current
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("temp, planned", [(-40, 0.66e-6), (27, 1.00e-6), (125, 1.69e-6)])
+def test_core_current_meets_the_planned_figure(temp, planned):
+    assert passives.core_current(temp) == pytest.approx(planned, rel=0.01)
+
+
+def test_core_current_is_dvbe_over_the_core_resistor(typical):
+    params = resistor_array.check()
+    units = passives.string(typical, params["width"], params["length"], 8, 27, 1e-6, passives.CORE_LOW_END)
+    by_hand = 1.380649e-23 * 300.15 / 1.602176634e-19 * math.log(8) / passives.resistance(units)
+    assert passives.core_current(27) == pytest.approx(by_hand, rel=1e-3)
+
+
+def test_core_current_without_the_kit_fails(tmp_path):
+    with pytest.raises(ModelError):
+        passives.core_current(27, library=tmp_path / "nokit.lib.spice")

@@ -2,14 +2,16 @@
 # test_signoff_benches.py    hand figures against the benches of signoff
 # ============================================================================
 
+import math
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from oshprim import passives, views
-from oshprim.layout import mim_tile, resistor_array
+from oshprim import mos, passives, views
+from oshprim.analysis import ARRAY_UNITS, thermal_voltage
+from oshprim.layout import mim_tile, mirror, resistor_array
 
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = "signoff/ptat_bias.toml"
@@ -31,10 +33,11 @@ def simulate(bench, temps=None, samples=0):
     assert done.returncode == 0, log
     assert "Extracted netlists" in log, log
 
+    # figures over samples when samples are asked for, else the nominal run's
     found = {}
     for line in done.stdout.splitlines():
         match = _LINE.match(line)
-        if not match or match[1] != bench:
+        if not match or match[1] != bench or bool(match[5]) != (samples > 0):
             continue
         temp = float(match[4]) if match[4] else 27.0
         figures = {}
@@ -104,3 +107,62 @@ def test_capacitance_meets_the_hand_figure(cell, tiles):
     params = mim_tile.check(mim_tile.CELLS[cell])
     hand = tiles * passives.mim_capacitance(passives.kit("tt"), params["width"], params["length"]) * 1e15
     assert figures["capacitance_ff"] == pytest.approx(hand, rel=0.03)
+
+
+# ----------------------------------------------------------------------------
+# Core current fed to the mirror benches
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("temp", [-40, 27, 125])
+def test_core_current_meets_the_resistor_bench(resistor_figures, temp):
+    # the extracted R holds 0.4 kOhm of straps that the hand figure leaves out
+    simulated = thermal_voltage(temp) * math.log(ARRAY_UNITS) / (1e3 * resistor_figures[temp]["resistance_a_kohm"])
+    assert passives.core_current(temp) == pytest.approx(simulated, rel=0.015)
+
+
+# ----------------------------------------------------------------------------
+# mirror
+# ----------------------------------------------------------------------------
+UNIT = mirror.check(mirror.CELLS["mirror"])
+
+
+@pytest.fixture(scope="module")
+def bank_figures():
+    return simulate("mirror", [-40, 27, 125])
+
+
+@pytest.mark.parametrize("temp", [-40, 27, 125])
+def test_bench_operating_point_meets_the_sizing_table(bank_figures, temp):
+    figures = bank_figures[temp]
+    point = mos.operating_point("p", UNIT["width"], UNIT["length"], passives.core_current(temp), "tt", temp,
+                                vds=figures["input_vsd_v"])
+    # the step also moves the drain of the input, which the table holds still
+    assert figures["input_gm_id"] == pytest.approx(point.gm_id, rel=0.05)
+    assert figures["input_vsg_v"] == pytest.approx(point.vgs, abs=0.005)
+
+
+def test_input_sits_near_the_planned_gm_id(bank_figures):
+    assert 5.5 < bank_figures[27.0]["input_gm_id"] < 6.5
+
+
+def test_output_mismatch_meets_the_pelgrom_estimate():
+    figures = simulate("mirror", [27], samples=30)[27.0]
+    point = mos.operating_point("p", UNIT["width"], UNIT["length"], passives.core_current(27), "tt", 27,
+                                vds=0.35)
+    sigma_vt = mos.sigma_vt("p", UNIT["width"], UNIT["length"])
+    hand = mos.sigma_current_pct(point, sigma_vt) * math.sqrt(3 / 4)
+
+    # The kit's VTH spread moves VSG by about three quarters of itself at
+    # this bias, and 30 samples leave each sigma about 13 % uncertain.
+    sampled = math.sqrt(sum(figures[f"output{index}_deviation_pct"] ** 2 for index in range(4)) / 4)
+    assert 0.5 < sampled / hand < 1.3, (figures, hand)
+
+
+# ----------------------------------------------------------------------------
+# mirror_nmos
+# ----------------------------------------------------------------------------
+def test_pair_offset_meets_the_pelgrom_estimate():
+    figures = simulate("mirror_nmos", [27], samples=30)[27.0]
+    params = mirror.check(mirror.CELLS["mirror_nmos"])
+    units = params["pattern"].count("A")
+    hand = math.sqrt(2) * 1e3 * mos.sigma_vt("n", params["width"], params["length"], units)
+    assert 0.5 < figures["pair_offset_mv"] / hand < 1.3, (figures, hand)

@@ -24,6 +24,7 @@ vdd     = 1.8
 temp    = 27
 
 [library]
-cells     = ["mim_small", "mim_wide", "res_five", "res_long"]
+cells     = ["mim_small", "mim_wide", "res_five", "res_long", "bank_stacked", "bank_fingers",
+             "pair_stacked"]
 layout    = "build/variants/gds/{cell}.gds"
 schematic = "build/variants/spice/{cell}.spice"

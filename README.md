@@ -14,7 +14,8 @@ The cells are listed below. Areas are the bounding boxes that `signoff run signo
 | resistor_pair | two resistors of eight such units interleaved as DABABABABABABABABD, for the trimmed taps | 189.67 | DRC, LVS, extraction and its resistance rows pass |
 | mim_tile | one 15.66 x 15.66 um sky130_fd_pr__cap_mim_m3_1 tile, 499.9 fF, bottom plate on metal3 and top plate on metal4, abutting on all four sides | 300.29 | DRC, LVS, extraction and its capacitance row pass |
 | mim_tile_2x2 | four mim_tile abutted, 2.0 pF | 1201.2 | DRC, LVS, extraction and its capacitance row pass |
-| mirror | PMOS bank with cascodes, NMOS pair and tail | | not built |
+| mirror | PMOS bank of ptat_bias, four cascoded outputs and a diode-connected input of sky130_fd_pr__pfet_01v8_lvt, 7.5 x 20 um units under 7.5 x 1 um cascodes, pattern DABICED, dummies on VDD, n+ ring | 1923.1 | DRC, LVS, extraction and its mismatch and error rows pass |
+| mirror_nmos | NMOS side of the amplifier, the input pair in common centroid with the tail, the tail's diode, the start-up detector and the start-up device, sky130_fd_pr__nfet_01v8_lvt units of 5 x 5 um, pattern DKNABTBANSD, p+ ring | 1120.3 | DRC, LVS, extraction and its start-up rows pass |
 | ptat_bias | amplifier-assisted dVBE core and four cascoded outputs | | not built |
 
 ### 1.1 Ports
@@ -26,6 +27,8 @@ The passive cells have the ports below. A resistor runs from its port 0 to its p
 | resistor_array | A0 A1 VSS |
 | resistor_pair | A0 A1 B0 B1 VSS |
 | mim_tile, mim_tile_2x2 | TOP (metal4) BOT (metal3) |
+| mirror | VDD OUT0 OUT1 OUT2 OUT3 PC PG |
+| mirror_nmos | VSS DET INA INB NB OUTA OUTB PG TAIL |
 
 ### 1.2 Generator parameters
 
@@ -38,6 +41,16 @@ The generators refuse a parameter outside the ranges below with a message that n
 | resistor_array | pattern | DAAAAAAAAD | D at both ends and nowhere else, resistors A, B, C, E, F in order |
 | mim_tile | width, length | 15.66 um | 2 to 30 um on a 0.005 um grid |
 | mim_tile | columns, rows | 1 | 1 to 8 |
+| mirror | kind | p | p (pfet_01v8_lvt in an n+ ring) or n (nfet_01v8_lvt in a p+ ring) |
+| mirror | width | 7.5 um | 0.42 to 100 um a finger, on a 0.01 um grid |
+| mirror | length | 20 um | 0.35 um (p) or 0.15 um (n) to 20.2 um, on a 0.01 um grid |
+| mirror | cascode | 1.0 um | cascode length in the same range, or none for no cascode row |
+| mirror | fingers | 1 | odd, 1 to 9, and at least 0.86 um a finger above one finger |
+| mirror | stack | 1 | 1 or 2 devices in series in each unit, with a tap row between them |
+| mirror | pattern | DABICED | D at both ends and nowhere else, at most 40 units; it sets the units of every device |
+| mirror | widths | none | the finger width of single devices, in the same range |
+| mirror | nets | the bank's | gate, drain, source and cascode gate of every device; PMOS sources on VDD |
+| mirror | centroid | none | groups of devices that must share one centroid |
 
 ### 1.3 Temperature of the xhigh_po body
 
@@ -46,6 +59,16 @@ ngspice applies no temperature coefficient to the body of res_xhigh_po, so the r
 ### 1.4 Extraction of the MIM tile
 
 Magic's sky130A extraction counts the metal4 to metal3 overlap (84 aF/um2 and 70.5 aF/um of edge) straight through the capm plate. With the kit generator's full via3 array over the plate this adds 24.3 fF to a 499.9 fF tile, 4.9 % more than the kit's own model gives. The tile therefore contacts its top plate through one column of via3 under a 0.33 um metal4 strip (the generator's `ccov` at its least), which leaves 4.6 fF of this coupling in the extracted netlist. The spreading resistance of the top plate towards that column is modelled neither by the kit nor by the extraction.
+
+### 1.5 Mirror units and their match
+
+Each mirror unit is a kit device placed through Magic's generator and turned a quarter, so that the channel runs up the row and the units stand side by side. A cascode sits on top of its unit, and two series devices, when asked for, stack below it with a well or substrate tap row between them. Sources and gates of the main devices reach metal3 tracks under the row on metal2 risers, and drains and cascode gates reach tracks over it. A net that lands on both sides is joined at the right end of the row, and a net of the ring goes straight to the ring.
+
+The unit of the bank was sized from gm/ID tables of one kit device (`oshprim/mos.py`, study in `studies/mirror_sizing/`). A 7.5 x 20 um pfet_01v8_lvt runs at gm/ID = 6.06 /V and VSG = 0.817 V at tt, 27 C and 1.0 uA, and its first-order Pelgrom 3 sigma of one output against the mean of four is 2.04 % at the worst point (ss, -40 C, 0.66 uA). Two such devices in series would halve that, at twice the area and 0.14 V more of VSG. The single unit was kept, because the sampled spread below leaves the rows with over a third of the limit to spare.
+
+The bench `benches/mirror.sp` feeds the input with the current that R of the core gives at each temperature with the kit's R(T) (0.664, 1.001 and 1.692 uA at -40, 27 and 125 C, `oshprim.passives.core_current`). It holds the cascode gate 0.1 V under PG, which keeps both input devices saturated at every corner, and holds the outputs at the input's drain voltage, or at 0.6 V for the stretch rows. The kit's VTH spread does not move VSG one for one. Over 300 samples of one unit at tt, 27 C the sigma of VSG is 0.71 to 0.78 of the first-order Pelgrom figure between 0.66 and 1.7 uA (`studies/mirror_sizing/spread.md`), so the sampled output spread is smaller by the same factor. `tests/test_signoff_benches.py` holds the ratio of the bank's sampled sigma to the first-order figure between 0.5 and 1.3 at tt, 27 C.
+
+The bench `benches/mirror_nmos.sp` feeds the tail's diode with the same current and sets both inputs at VEB of one PNP unit. It reads the start-up device's current into PG at 1.0 V with its gate at 0 V and at VDD, the tail current against half of the diode's current, and the pair's input offset from its current imbalance and a 1 mV step.
 
 ## 2. Set-up and use
 
@@ -79,6 +102,8 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `oshprim/layout/` | the Magic Tcl writers, one per primitive |
 | `oshprim/checks/` | the guard-ring check |
 | `oshprim/analysis.py` | the hand analysis |
+| `oshprim/mos.py` | gm/ID tables of single kit MOS devices and the kit's Pelgrom coefficients |
+| `studies/` | scripts and short reports of studies outside CI |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for the planted faults |
