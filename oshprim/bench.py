@@ -6,11 +6,10 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from oshprim import spice
 from oshprim.analysis import ModelError, read_cards
 from oshprim.passives import XHIGH_PO, xhigh_po_models
 
@@ -19,11 +18,8 @@ from oshprim.passives import XHIGH_PO, xhigh_po_models
 # ----------------------------------------------------------------------------
 WRAPPER      = "oshprim_tc_"
 MODEL_FILE   = "models_resistors.spice"
-SPICE_INIT   = ("set ngbehavior=hsa", "set num_threads=1")
 
 _FIGURE      = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-_FAILURE     = re.compile(r"^\s*(error|fatal)\b|\berror:|simulation interrupted|no convergence|"
-                          r"timestep too small|singular matrix|could not find a valid modelname", re.I)
 _DEVICE      = re.compile(rf"^{XHIGH_PO}(_\d+p\d+)?$", re.I)
 
 
@@ -147,25 +143,14 @@ def parse_figures(output):
 
 def run(deck_text, header, netlist_text, folder):
     """Runs one deck on one netlist in folder and returns its figures."""
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "netlist.spice").write_text(netlist_text)
-    (folder / "run.sp").write_text(compose(deck_text, header, "netlist.spice"))
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-
-    environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder.resolve())}
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment, stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-
-    failures = [line.strip() for line in output.splitlines() if _FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        why = failures[0] if failures else f"exit code {result.returncode}"
-        raise BenchError(f"ngspice failed in {folder}: {why}")
-    figures = parse_figures(result.stdout)
+    try:
+        output = spice.ngspice(compose(deck_text, header, "netlist.spice"), folder)
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
+    figures = parse_figures(output)
     if not figures:
         raise BenchError(f"ngspice printed no figures in {folder}")
     return figures

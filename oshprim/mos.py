@@ -6,11 +6,11 @@ import bisect
 import math
 import os
 import re
-import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
+
+from oshprim import spice
 
 DEVICES = {"p": "sky130_fd_pr__pfet_01v8_lvt", "n": "sky130_fd_pr__nfet_01v8_lvt"}
 CORNERS = ("tt", "ss", "ff")
@@ -22,7 +22,6 @@ VDD          = 1.8       # V, PMOS source and bulk
 GATE_SPAN    = 1.8       # V, |VGS| is swept from 0 to this
 GATE_STEP    = 0.001     # V
 INSTANCE     = "xm1"
-RUN_MINUTES  = 5
 SPICE_INIT   = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
                 "set ngbehavior=hsa")
 
@@ -36,12 +35,6 @@ ROUNDING     = 1e-9
 
 # Below this the drain current is the leakage floor, where a table may stall
 LEAKAGE      = 1e-9      # A
-
-_FAILURE     = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                          r"interrupted due to error|timestep too small|no convergence|singular matrix|"
-                          r"no such (command|vector)|is not a valid .* line, ignored|undefined parameter|"
-                          r"unable to open input file|could not find a valid modelname|"
-                          r"too (few|many) parameters for subcircuit", re.I)
 
 
 class MosError(Exception):
@@ -158,25 +151,11 @@ def _read_table(path, columns):
 
 
 def _run(deck, folder, columns):
-    if shutil.which("ngspice") is None:
-        raise MosError("ngspice is not on PATH")
     (folder / "table.txt").unlink(missing_ok=True)
-    (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-
-    environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder.resolve())}
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                env=environment, stdin=subprocess.DEVNULL, timeout=60 * RUN_MINUTES)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise MosError(f"ngspice did not finish in {folder}: {error}") from None
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-
-    failures = [line.strip() for line in output.splitlines() if _FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        why = failures[0] if failures else f"exit code {result.returncode}"
-        raise MosError(f"ngspice failed in {folder}: {why}")
+        spice.ngspice(deck, folder, SPICE_INIT)
+    except spice.SimulationError as error:
+        raise MosError(str(error)) from None
     return _read_table(folder / "table.txt", columns)
 
 

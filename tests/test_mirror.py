@@ -27,6 +27,9 @@ NMOS = mirror.CELLS["mirror_nmos"]
     ({"width": "7.5"}, "width must be a number"),
     ({"length": True}, "length must be a number"),
     ({"widths": {"B": 0.40}}, "width of device B 0.4 um is below"),
+    ({"widths": {"B": 100.01}}, "width of device B 100.01 um is above"),
+    ({"cascode": 20.21}, "cascode length 20.21 um is above"),
+    ({**NMOS, "length": 0.14}, "length 0.14 um is below the kit's model limit of 0.15"),
 ])
 def test_size_without_a_model_is_refused(params, words):
     with pytest.raises(ValueError, match=re.escape(words)):
@@ -84,7 +87,7 @@ def test_narrow_device_with_three_fingers_at_the_limit_is_taken():
     ("DABDICED", "dummy inside the row"),
     ("DABCED", "device I has nets but no unit"),
     ("DABICEFD", "places device F, which has no nets"),
-    ("D" + "ABICE" * 8 + "D", "more than the 40"),
+    ("D" + ("ABICE" * 8)[:39] + "D", "41 units, more than the 40"),
     (None, "must be a string"),
     (list("DABICED"), "must be a string"),
 ])

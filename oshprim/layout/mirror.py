@@ -531,6 +531,18 @@ def _via2(x_centre, track):
     return Rect(x_centre - VIA2 / 2, middle - VIA2 / 2, x_centre + VIA2 / 2, middle + VIA2 / 2)
 
 
+def _landing(riser, plan, ring_net):
+    """Where a riser ends: a via1 on the ring's side, or a via2 on its track."""
+    if riser.net == ring_net:
+        side = plan.ring.sides()[0 if riser.end == "lower" else 1]
+        middle = (side.y1 + side.y2) / 2
+        pad = Rect(riser.x, middle - VIA1 / 2, riser.x + VIA1, middle + VIA1 / 2)
+        return pad, paint(pad, "via1")
+    track = (plan.lower if riser.end == "lower" else plan.upper)[riser.net]
+    via = _via2(riser.x + VIA1 / 2, track)
+    return via, paint(via, "via2") + paint(via.grown(RISER_END), "metal2")
+
+
 def tcl(params=None):
     params = check(params)
     plan = layout(params)
@@ -569,29 +581,13 @@ def tcl(params=None):
                 lines += paint(Rect(via.x1 - VIA1_M1, via.y1, via.x2 + VIA1_M1, via.y2), "metal1")
             lines += paint(via, "via1")
         y1, y2 = riser.low - RISER_END, riser.high + RISER_END
-        centre = riser.x + VIA1 / 2
-        if riser.end == "lower":
-            if riser.net == ring_net:
-                side = shape.sides()[0]
-                pad = Rect(riser.x, side.y1 + (side.height - VIA1) / 2, riser.x + VIA1,
-                           side.y1 + (side.height + VIA1) / 2)
-                lines += paint(pad, "via1")
-                y1 = pad.y1 - RISER_END
+        if riser.end:
+            landing, drawn = _landing(riser, plan, ring_net)
+            lines += drawn
+            if riser.end == "lower":
+                y1 = landing.y1 - RISER_END
             else:
-                via = _via2(centre, plan.lower[riser.net])
-                lines += paint(via, "via2") + paint(via.grown(RISER_END), "metal2")
-                y1 = via.y1 - RISER_END
-        elif riser.end == "upper":
-            if riser.net == ring_net:
-                side = shape.sides()[1]
-                pad = Rect(riser.x, side.y1 + (side.height - VIA1) / 2, riser.x + VIA1,
-                           side.y1 + (side.height + VIA1) / 2)
-                lines += paint(pad, "via1")
-                y2 = pad.y2 + RISER_END
-            else:
-                via = _via2(centre, plan.upper[riser.net])
-                lines += paint(via, "via2") + paint(via.grown(RISER_END), "metal2")
-                y2 = via.y2 + RISER_END
+                y2 = landing.y2 + RISER_END
         lines += paint(riser.rect(y1, y2), "metal2")
 
     # taps across the row between series devices, merged into the ring

@@ -3,9 +3,6 @@
 # spread.py    sampled VSG spread of one mirror unit against Pelgrom
 # ============================================================================
 
-import math
-import os
-import subprocess
 import sys
 import tempfile
 from datetime import datetime, timezone
@@ -13,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from oshprim import mos  # noqa: E402
+from oshprim import mos, spice  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -52,14 +49,10 @@ def sampled_sigma(current, folder):
     header = mos.header("tt", 27.0).replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
     deck = DECK.format(header=header, device=mos.DEVICES["p"], width=WIDTH, length=LENGTH, current=current,
                        seed=SEED, samples=SAMPLES)
-    (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("\n".join(mos.SPICE_INIT) + "\n")
-    environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment, stdin=subprocess.DEVNULL, timeout=600)
-    found = [line.split("=")[1] for line in result.stdout.splitlines() if line.startswith("sigma_v =")]
-    if result.returncode != 0 or len(found) != 1:
-        raise SystemExit(f"spread: ngspice failed at {current:g} A, see {folder}/run.sp")
+    output = spice.ngspice(deck, folder, mos.SPICE_INIT)
+    found = [line.split("=")[1] for line in output.splitlines() if line.startswith("sigma_v =")]
+    if len(found) != 1:
+        raise SystemExit(f"spread: no sigma printed at {current:g} A, see {folder}/run.log")
     return float(found[0])
 
 
