@@ -1,16 +1,12 @@
-#!/usr/bin/env python3
 # ============================================================================
 # spread.py    sampled VSG spread of one mirror unit against Pelgrom
 # ============================================================================
 
-import sys
 import tempfile
 from datetime import datetime, timezone
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from oshprim import mos, spice  # noqa: E402
+from oshprim import mos, spice
 
 # ----------------------------------------------------------------------------
 # Set-up

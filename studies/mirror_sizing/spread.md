@@ -4,7 +4,7 @@ This page is written by `studies/mirror_sizing/spread.py` and is replaced on eve
 
 A diode-connected 7.5 x 20 um pfet_01v8_lvt is run over 300 mismatch samples (ngspice seed 1) at tt and 27 C, with the model header that signoff writes. The first-order Pelgrom sigma of its VT is 0.889 mV (the kit's 10.89 mV um over the square root of the gate area). If the kit's VT shift moved VSG one for one, the sampled sigma of VSG would equal it.
 
-Run: `.venv/bin/python studies/mirror_sizing/spread.py`, Fri Dec 25 12:36:28 UTC 2026.
+Run: `.venv/bin/python studies/mirror_sizing/spread.py`, Fri Dec 25 12:40:58 UTC 2026.
 
 ## 1. Spread against current
 
