@@ -3,23 +3,42 @@
 # ============================================================================
 
 import math
-import os
 import re
-from dataclasses import dataclass, field, replace
+import tempfile
+from dataclasses import dataclass, replace
 from pathlib import Path
+
+from oshprim import mos, spice
+
+# The xhigh_po hand figures and the bench runner import the card reader from
+# here, so its names are passed on unchanged.
+from oshprim.cards import (ModelError, Scope, default_library, evaluate, read_cards, read_library,
+                           split_assignments)
 
 # ----------------------------------------------------------------------------
 # Kit, array and limits
 # ----------------------------------------------------------------------------
-PNP_UNIT         = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
-LIBRARY          = "sky130A/libs.tech/combined/sky130.lib.spice"
-CORNERS          = ("tt", "ss", "ff")
-TEMPERATURES     = (-40.0, 27.0, 125.0)
-ARRAY_UNITS      = 8
-FAULT_UNITS      = 7
-EMITTER_CURRENT  = 1e-6
-DVBE_LIMIT_PCT   = 2.0
-FAULT_MARGIN_PCT = 1.0
+PNP_UNIT            = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+CORNERS             = ("tt", "ss", "ff")
+TEMPERATURES        = (-40.0, 27.0, 125.0)
+ARRAY_UNITS         = 8
+FAULT_UNITS         = 7
+EMITTER_CURRENT     = 1e-6
+DVBE_LIMIT_PCT      = 2.0      # pnp_array_dvbe, equal emitter currents
+CORE_DVBE_LIMIT_PCT = 5.0      # dvbe_error of ptat_bias
+FAULT_MARGIN_PCT    = 1.0
+
+# ----------------------------------------------------------------------------
+# Core of ptat_bias
+# ----------------------------------------------------------------------------
+# The Q2-side PMOS source is 7.68 um wide against 7.5 um on the Q1 side. In
+# the schematic op of benches/dvbe.sp at tt, 27 C the eight Q2 emitters
+# carry 1.02419 times the current of Q1.
+MIRROR_RATIO        = 1.0242
+OUTPUT_CURRENT      = 1e-6     # Q1 side, A, the target of the R sizing
+SIZING_CORNER       = "tt"
+SIZING_TEMP         = 27.0
+RESISTOR_CELL       = "resistor_array"
 
 # ----------------------------------------------------------------------------
 # Physical constants and simulator settings
@@ -31,385 +50,51 @@ CHARGE    = 1.6021766208e-19
 ZERO_C    = 273.15
 GMIN      = 1e-12    # ngspice default, across each junction
 
-
-class ModelError(Exception):
-    """A model file, card or expression that the analysis cannot use."""
-
-
-def default_library():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBRARY
+# numdgt widens only print. showmod keeps six digits, which moves the dVBE
+# error by less than 1e-7 points at the nine points.
+PNP_INIT  = (*spice.SPICE_INIT, "set numdgt=10")
+LOAD_TEMP = 27.0
 
 
 def thermal_voltage(temp):
     return BOLTZMANN * (temp + ZERO_C) / CHARGE
 
 
-# ============================================================================
-# SPICE cards
-# ============================================================================
-
-@dataclass(frozen=True)
-class Card:
-    path: Path
-    line: int
-    text: str
-
-    @property
-    def where(self):
-        return f"{self.path}:{self.line}"
-
-
-def _strip_comment(line):
-    quote = None
-    for index, char in enumerate(line):
-        if quote:
-            quote = None if char == quote else quote
-        elif char in "'\"":
-            quote = char
-        elif char == ";":
-            return line[:index]
-        elif char == "$" and (index == 0 or line[index - 1].isspace()) and line[index + 1:index + 2].isspace():
-            return line[:index]
-    return line
-
-
-def read_cards(path):
-    """The cards of one SPICE file, with continuations joined and comments dropped."""
-    path = Path(path)
+def _finite(value, what):
+    if isinstance(value, bool):
+        raise ModelError(f"{what} {value!r} is not a number")
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ModelError(f"cannot read {path}: {error}") from None
-    cards = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        stripped = _strip_comment(stripped).strip()
-        if stripped.startswith("+"):
-            if not cards:
-                raise ModelError(f"{path}:{number}: a continuation line opens the file")
-            last = cards[-1]
-            cards[-1] = Card(last.path, last.line, f"{last.text} {stripped[1:].strip()}".strip())
-        elif stripped:
-            cards.append(Card(path, number, stripped))
-    return cards
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{what} {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise ModelError(f"{what} is {number}")
+    return number
 
 
-def _mask(text, where):
-    """The text with quoted and bracketed parts blanked, for finding assignments."""
-    masked, depth, quote = [], [], None
-    pairs = {"(": ")", "{": "}", "[": "]"}
-    for char in text:
-        if quote:
-            quote = None if char == quote else quote
-            masked.append("#")
-        elif char in "'\"":
-            quote = char
-            masked.append("#")
-        elif char in pairs:
-            depth.append(pairs[char])
-            masked.append("#")
-        elif char in ")}]":
-            if not depth or depth.pop() != char:
-                raise ModelError(f"{where}: unbalanced '{char}' in: {text}")
-            masked.append("#")
-        else:
-            masked.append("#" if depth else char)
-    if depth or quote:
-        raise ModelError(f"{where}: unclosed bracket or quote in: {text}")
-    return "".join(masked)
+def _positive(value, what):
+    if _finite(value, what) <= 0:
+        raise ModelError(f"{what} must be above zero, not {value!r}")
+    return float(value)
 
 
-_ASSIGNMENT = re.compile(r"(?<![\w=<>!#])([A-Za-z_]\w*)\s*=(?!=)")
-
-
-def split_assignments(text, where):
-    """(head, {name: expression}) of a card such as '.param a = 1 b = {a*2}'."""
-    found = list(_ASSIGNMENT.finditer(_mask(text, where)))
-    head = text[:found[0].start()] if found else text
-    values = {}
-    for index, match in enumerate(found):
-        end = found[index + 1].start() if index + 1 < len(found) else len(text)
-        name, value = match[1].lower(), text[match.end():end].strip()
-        if not value:
-            raise ModelError(f"{where}: {name} has no value")
-        if name in values:
-            raise ModelError(f"{where}: {name} is given twice")
-        values[name] = value
-    return head.strip(), values
+def _units(value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ModelError(f"units {value!r} is not a whole number of 1 or more")
+    return value
 
 
 # ============================================================================
-# Expressions
+# PNP parameters from ngspice
 # ============================================================================
+# ngspice resolves the kit's expressions, aliases and defaults itself, so the
+# values read here are exactly those that the simulator uses.
 
-_SCALES = (("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3),
-           ("m", 1e-3), ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15))
-
-_TOKEN = re.compile(r"\s*(?:(?P<number>(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(?P<suffix>[A-Za-z]*)"
-                    r"|(?P<name>[A-Za-z_]\w*)|(?P<operator>\*\*|[-+*/^(){},]))")
-
-
-def _nominal(mean, *spread):
-    return mean
-
-
-# A nominal run draws no random value, so every statistical function gives its mean.
-_FUNCTIONS = {
-    "sqrt":   (1, math.sqrt),
-    "exp":    (1, math.exp),
-    "ln":     (1, math.log),
-    "log":    (1, math.log),
-    "abs":    (1, abs),
-    "pow":    (2, math.pow),
-    "pwr":    (2, lambda base, power: math.copysign(abs(base) ** power, base)),
-    "min":    (2, min),
-    "max":    (2, max),
-    "agauss": (3, _nominal),
-    "gauss":  (3, _nominal),
-    "aunif":  (2, _nominal),
-    "unif":   (2, _nominal),
-}
-
-
-def _tokens(text, where):
-    tokens, position = [], 0
-    text = text.strip()
-    while position < len(text):
-        match = _TOKEN.match(text, position)
-        if not match or match.end() == position:
-            raise ModelError(f"{where}: cannot read '{text[position:]}' in: {text}")
-        if match["number"]:
-            value, suffix = float(match["number"]), match["suffix"].lower()
-            value *= next((scale for prefix, scale in _SCALES if suffix.startswith(prefix)), 1.0)
-            tokens.append(("number", value))
-        elif match["name"]:
-            tokens.append(("name", match["name"].lower()))
-        else:
-            tokens.append(("operator", match["operator"]))
-        position = match.end()
-    return tokens
-
-
-class _Parser:
-    def __init__(self, text, lookup, where):
-        self.text, self.lookup, self.where = text, lookup, where
-        self.tokens = _tokens(text, where)
-        self.position = 0
-
-    def fail(self, words):
-        raise ModelError(f"{self.where}: {words} in: {self.text}")
-
-    def peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else ("end", None)
-
-    def take(self, operator):
-        if self.peek() != ("operator", operator):
-            self.fail(f"'{operator}' expected")
-        self.position += 1
-
-    def parse(self):
-        if not self.tokens:
-            self.fail("empty expression")
-        value = self.sum()
-        if self.position != len(self.tokens):
-            self.fail(f"unexpected '{self.peek()[1]}'")
-        return value
-
-    def sum(self):
-        value = self.product()
-        while self.peek() in (("operator", "+"), ("operator", "-")):
-            operator = self.tokens[self.position][1]
-            self.position += 1
-            other = self.product()
-            value = value + other if operator == "+" else value - other
-        return value
-
-    def product(self):
-        value = self.unary()
-        while self.peek() in (("operator", "*"), ("operator", "/")):
-            operator = self.tokens[self.position][1]
-            self.position += 1
-            other = self.unary()
-            if operator == "/" and other == 0:
-                self.fail("division by zero")
-            value = value * other if operator == "*" else value / other
-        return value
-
-    def unary(self):
-        if self.peek() in (("operator", "+"), ("operator", "-")):
-            operator = self.tokens[self.position][1]
-            self.position += 1
-            value = self.unary()
-            return -value if operator == "-" else value
-        return self.power()
-
-    def power(self):
-        base = self.atom()
-        if self.peek() in (("operator", "**"), ("operator", "^")):
-            self.position += 1
-            exponent = self.unary()
-            try:
-                value = base ** exponent
-            except (OverflowError, ZeroDivisionError):
-                self.fail("power out of range")
-            if isinstance(value, complex):
-                self.fail("negative base to a fractional power")
-            return value
-        return base
-
-    def atom(self):
-        kind, value = self.peek()
-        self.position += 1
-        if kind == "number":
-            return value
-        if (kind, value) in (("operator", "("), ("operator", "{")):
-            inner = self.sum()
-            self.take(")" if value == "(" else "}")
-            return inner
-        if kind == "name":
-            if self.peek() == ("operator", "("):
-                return self.call(value)
-            return self.lookup(value)
-        self.fail("value expected" if kind == "end" else f"unexpected '{value}'")
-
-    def call(self, name):
-        if name not in _FUNCTIONS:
-            self.fail(f"unknown function {name}")
-        count, function = _FUNCTIONS[name]
-        self.take("(")
-        arguments = [self.sum()]
-        while self.peek() == ("operator", ","):
-            self.position += 1
-            arguments.append(self.sum())
-        self.take(")")
-        if len(arguments) != count:
-            self.fail(f"{name} takes {count} arguments")
-        try:
-            return float(function(*arguments))
-        except (ValueError, OverflowError, ZeroDivisionError):
-            self.fail(f"{name} out of range")
-
-
-def evaluate(text, lookup, where):
-    """The value of a SPICE expression; lookup gives a parameter's value by name."""
-    text = text.strip()
-    if len(text) >= 2 and text[0] == text[-1] and text[0] in "'\"":
-        text = text[1:-1]
-    return _Parser(text, lookup, where).parse()
-
-
-class Scope:
-    """Parameters evaluated on demand, each in the scope that defines it."""
-
-    def __init__(self, definitions, parent=None, name="the library"):
-        self.definitions = definitions
-        self.parent, self.name = parent, name
-        self.values, self.busy = {}, set()
-
-    def value(self, name):
-        name = name.lower()
-        if name in self.values:
-            return self.values[name]
-        if name not in self.definitions:
-            if self.parent is None:
-                raise ModelError(f"parameter {name} is not defined in {self.name}")
-            return self.parent.value(name)
-        choices = self.definitions[name]
-        if len({text for text, _ in choices}) > 1:
-            places = ", ".join(where for _, where in choices)
-            raise ModelError(f"parameter {name} has different definitions at {places}")
-        if name in self.busy:
-            raise ModelError(f"parameter {name} depends on itself")
-        self.busy.add(name)
-        text, where = choices[-1]
-        self.values[name] = evaluate(text, self.value, where)
-        self.busy.discard(name)
-        return self.values[name]
-
-
-# ============================================================================
-# Model library
-# ============================================================================
-
-@dataclass
-class Library:
-    params: dict = field(default_factory=dict)
-    subckts: dict = field(default_factory=dict)
-
-
-def _include_path(card, word):
-    name = os.path.expandvars(word.strip("\"'"))
-    if "$" in name:
-        raise ModelError(f"{card.where}: cannot resolve {word}")
-    return (card.path.parent / name).resolve()
-
-
-def _section_cards(path, section):
-    cards = read_cards(path)
-    starts = [index for index, card in enumerate(cards)
-              if re.fullmatch(rf"\.lib\s+{re.escape(section)}", card.text, re.I)]
-    if len(starts) != 1:
-        raise ModelError(f"{path}: {'no' if not starts else 'more than one'} section {section}")
-    for index in range(starts[0] + 1, len(cards)):
-        if re.match(r"\.endl\b", cards[index].text, re.I):
-            return cards[starts[0] + 1:index]
-    raise ModelError(f"{path}: section {section} has no .endl")
-
-
-def _walk(library, cards, depth=0):
-    if depth > 20:
-        raise ModelError(f"{cards[0].where}: includes nested too deep")
-    body = None
-    for card in cards:
-        words = card.text.split()
-        keyword = words[0].lower()
-        if body is not None:
-            if keyword == ".subckt":
-                raise ModelError(f"{card.where}: .subckt inside {body[0].text.split()[1]}")
-            body.append(card)
-            if keyword == ".ends":
-                library.subckts.setdefault(body[0].text.split()[1].lower(), []).append(body)
-                body = None
-        elif keyword == ".subckt":
-            if len(words) < 2:
-                raise ModelError(f"{card.where}: .subckt without a name")
-            body = [card]
-        elif keyword == ".param":
-            head, values = split_assignments(card.text[len(words[0]):], card.where)
-            if head:
-                raise ModelError(f"{card.where}: cannot read '{head}'")
-            for name, text in values.items():
-                library.params.setdefault(name, []).append((text, card.where))
-        elif keyword in (".include", ".inc"):
-            if len(words) != 2:
-                raise ModelError(f"{card.where}: .include takes one file")
-            _walk(library, read_cards(_include_path(card, words[1])), depth + 1)
-        elif keyword == ".lib":
-            if len(words) != 3:
-                raise ModelError(f"{card.where}: .lib inside a section takes a file and a section")
-            _walk(library, _section_cards(_include_path(card, words[1]), words[2]), depth + 1)
-    if body is not None:
-        raise ModelError(f"{body[0].where}: .subckt {body[0].text.split()[1]} has no .ends")
-
-
-def read_library(corner, library=None):
-    """Parameters and subcircuits of one section of the kit's model library."""
-    found = Library()
-    _walk(found, _section_cards(Path(library or default_library()), corner))
-    return found
-
-
-# ============================================================================
-# PNP model card
-# ============================================================================
-
-# Parameters of the DC analysis, each of which the card must give.
+# Parameters of the DC analysis, each of which ngspice must print.
 DC_PARAMETERS = ("tnom", "is", "bf", "nf", "vaf", "ikf", "nkf", "ise", "ne", "br", "nr",
                  "var", "ikr", "isc", "nc", "rb", "irb", "rbm", "re", "rc", "xti", "xtb", "eg")
 
-# Linear and square temperature coefficients, zero where the card omits them as in ngspice.
+# Linear and square temperature coefficients
 TEMPERATURE_COEFFICIENTS = {
     "bf":  ("tbf1", "tbf2"),   "br":  ("tbr1", "tbr2"),
     "vaf": ("tvaf1", "tvaf2"), "var": ("tvar1", "tvar2"),
@@ -421,118 +106,179 @@ TEMPERATURE_COEFFICIENTS = {
     "rc":  ("trc1", "trc2"),
 }
 
-# Charge, noise and substrate parameters, which leave the DC point alone.
-NON_DC_PARAMETERS = {
-    "cje", "vje", "mje", "tf", "xtf", "vtf", "itf", "ptf", "cjc", "vjc", "mjc", "xcjc", "tr",
-    "cjs", "vjs", "mjs", "fc", "kf", "af", "subs", "ns", "tns1", "tns2", "tlevc", "cte", "ctc",
-    "cts", "tvje", "tvjc", "tvjs", "titf1", "titf2", "ttf1", "ttf2", "ttr1", "ttr2", "tmje1",
-    "tmje2", "tmjc1", "tmjc2", "tmjs1", "tmjs2",
+# DC terms that the equations below leave out, each of which must hold this value
+SWITCHED_OFF = {
+    "ibe":      0.0,    # separate B-E and B-C saturation currents
+    "ibc":      0.0,
+    "iss":      0.0,    # substrate junction, tied to the collector here
+    "tlev":     0.0,
+    "quasimod": 0.0,    # quasi-saturation
+    "rth0":     0.0,    # self-heating
 }
 
-# Other names that ngspice takes for the same parameters
-ALIASES = {
-    "tref": "tnom", "va": "vaf", "ik": "ikf", "c2": "ise", "vb": "var", "c4": "isc",
-    "nk": "nkf", "trb": "trb1", "trc": "trc1", "tre": "tre1", "pe": "vje", "me": "mje",
-    "pc": "vjc", "mc": "mjc", "csub": "cjs", "ccs": "cjs", "ps": "vjs", "ms": "mjs",
+# Parameters that leave the DC point alone: charge, noise and substrate
+# terms, quasi-saturation and tlev 3 terms once switched off, and the
+# safe-operating-area limits, which only warn.
+NON_DC_PARAMETERS = {
+    "cje", "vje", "mje", "tf", "xtf", "vtf", "itf", "ptf", "cjc", "vjc", "mjc", "xcjc", "tr",
+    "cjs", "vjs", "mjs", "fc", "kf", "af", "ns", "tns1", "tns2", "tlevc", "cte", "ctc",
+    "cts", "tvje", "tvjc", "tvjs", "titf1", "titf2", "ttf1", "ttf2", "ttr1", "ttr2", "tmje1",
+    "tmje2", "tmjc1", "tmjc2", "tmjs1", "tmjs2",
+    "rco", "vo", "gamma", "qco", "vg", "cn", "d",
+    "tis1", "tis2", "tise1", "tise2", "tisc1", "tisc2", "tiss1", "tiss2",
+    "vbe_max", "vbc_max", "vce_max", "pd_max", "ic_max", "ib_max", "te_max",
 }
+
+# instance values that the equations take as they are
+INSTANCE_VALUES = {"area": 1.0, "areab": 1.0, "areac": 1.0, "m": 1.0, "dtemp": 0.0}
+
+_MARKS    = ("oshprim instances", "oshprim models", "oshprim end")
+_TITLE    = re.compile(r"^\s*(?P<kind>\w+)(?::\s.*| models \(.*\))\s*$")
+_VEB_LINE = re.compile(r"^\s*v\(e\)\s*=\s*(\S+)\s*$", re.M)
 
 
 @dataclass(frozen=True)
 class PnpModel:
-    corner: str
-    device: str
-    card_name: str
-    where: str
-    values: dict
+    corner:        str
+    device:        str
+    values:        dict
+    simulated_veb: float    # V, one unit at EMITTER_CURRENT and LOAD_TEMP, from the same run
 
     def __getitem__(self, name):
         return self.values[name]
 
 
-def _instance_line(body, device):
-    models = {}
-    for card in body:
-        words = card.text.split()
-        if words[0].lower() == ".model":
-            if len(words) < 3:
-                raise ModelError(f"{card.where}: .model needs a name and a type")
-            models[words[1].lower()] = card
-    elements = [card for card in body[1:-1] if not card.text.startswith(".")]
-    if others := [card for card in elements if card.text[0] not in "qQ"]:
-        raise ModelError(f"{others[0].where}: {device} holds a device other than its transistor")
-    transistors = [card for card in elements if card.text[0] in "qQ"]
-    if len(transistors) != 1:
-        raise ModelError(f"{body[0].where}: {device} holds {len(transistors)} transistors, not one")
-    words = transistors[0].text.split()
-    names = [index for index, word in enumerate(words) if word.lower() in models]
-    if len(names) != 1:
-        raise ModelError(f"{transistors[0].where}: no model of this subcircuit named on the line")
-    if extra := words[names[0] + 1:]:
-        raise ModelError(f"{transistors[0].where}: instance parameters not handled: {' '.join(extra)}")
-    return models[words[names[0]].lower()]
+def pnp_deck(corner, device=PNP_UNIT, library_root=None):
+    """One kit PNP under the signoff header, with its instance and model printed."""
+    try:
+        header = mos.header(corner, LOAD_TEMP, library_root)
+    except mos.MosError as error:
+        raise ModelError(str(error)) from None
+    # showmod all prints the model of every device, so show all must find the
+    # BJT alone beside the source before its model is taken.
+    lines = [f"* PNP parameters of {device} at {corner}", header.rstrip("\n"),
+             f"x1 0 0 e {device}", f"i1 0 e {EMITTER_CURRENT!r}",
+             ".control", "op", "print v(e)",
+             f"echo {_MARKS[0]}", "show all : area areab areac m dtemp",
+             f"echo {_MARKS[1]}", "showmod all",
+             f"echo {_MARKS[2]}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def _card_values(card, scope):
-    match = re.match(r"\.model\s+(\S+)\s+([A-Za-z]+)\s*(.*)$", card.text, re.I | re.S)
-    if not match:
-        raise ModelError(f"{card.where}: cannot read the .model card")
-    if match[2].lower() != "pnp":
-        raise ModelError(f"{card.where}: {match[1]} is a {match[2]}, not a pnp")
-    rest = match[3].strip()
-    if rest.startswith("(") and rest.endswith(")"):
-        rest = rest[1:-1]
-    head, texts = split_assignments(rest, card.where)
-    if head:
-        raise ModelError(f"{card.where}: cannot read '{head}'")
-    values = {}
-    for name, text in texts.items():
-        canonical = ALIASES.get(name, name)
-        if canonical in values:
-            raise ModelError(f"{card.where}: {canonical} is given twice")
-        values[canonical] = evaluate(text, scope.value, f"{card.where} ({name})")
-    return match[1], values
+def run_pnp(corner, device=PNP_UNIT, library_root=None, folder=None):
+    """What ngspice prints for pnp_deck."""
+    deck = pnp_deck(corner, device, library_root)
+    try:
+        if folder is None:
+            with tempfile.TemporaryDirectory(prefix="oshprim_pnp_") as scratch:
+                return spice.ngspice(deck, Path(scratch), PNP_INIT)
+        return spice.ngspice(deck, Path(folder), PNP_INIT)
+    except spice.SimulationError as error:
+        raise ModelError(str(error)) from None
 
 
-def _check_card(name, values, where):
-    known = set(DC_PARAMETERS) | NON_DC_PARAMETERS | {"level", "iss", "tlev"}
+def _tables(text, where):
+    """Tables of show and showmod: (kind, {row: [one word per column]})."""
+    tables = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        if title := _TITLE.match(line):
+            tables.append((title["kind"], {}))
+            continue
+        if not tables:
+            raise ModelError(f"{where}: a line outside any table: {line.strip()}")
+        kind, rows = tables[-1]
+        name, *words = line.split()
+        name = name.lower()
+        if not words:
+            raise ModelError(f"{where}: {kind} row {name} has no value")
+        if rows and len(words) != len(next(iter(rows.values()))):
+            raise ModelError(f"{where}: {kind} row {name} has {len(words)} columns, "
+                             f"not {len(next(iter(rows.values())))}")
+        if name in rows:
+            raise ModelError(f"{where}: {kind} row {name} is printed twice")
+        rows[name] = words
+    return tables
+
+
+def _number(word, name, where):
+    try:
+        value = float(word)
+    except ValueError:
+        raise ModelError(f"{where}: cannot read {name} = {word}") from None
+    if not math.isfinite(value):
+        raise ModelError(f"{where}: {name} is {word}")
+    return value
+
+
+def _section(output, first, second, where):
+    lines = output.splitlines()
+    places = []
+    for mark in (first, second):
+        found = [index for index, line in enumerate(lines) if line.strip() == mark]
+        if len(found) != 1:
+            raise ModelError(f"{where}: ngspice printed '{mark}' {len(found)} times, not once")
+        places.append(found[0])
+    if places[0] > places[1]:
+        raise ModelError(f"{where}: '{first}' comes after '{second}'")
+    return "\n".join(lines[places[0] + 1:places[1]])
+
+
+def _check_instance(tables, device, where):
+    kinds = [kind for kind, _ in tables]
+    if others := sorted(set(kinds) - {"BJT", "Isource"}):
+        raise ModelError(f"{where}: {device} holds a {others[0]} device besides its transistor")
+    bipolar = [rows for kind, rows in tables if kind == "BJT"]
+    columns = len(bipolar[0].get("device", [])) if len(bipolar) == 1 else 0
+    if columns != 1:
+        raise ModelError(f"{where}: {device} holds {columns} BJTs, not one")
+    for name, expected in INSTANCE_VALUES.items():
+        if name not in bipolar[0]:
+            raise ModelError(f"{where}: the BJT instance lacks {name}")
+        if _number(bipolar[0][name][0], name, where) != expected:
+            raise ModelError(f"{where}: the BJT instance sets {name} {bipolar[0][name][0]}, "
+                             f"only {expected:g} is handled")
+
+
+def _model_values(tables, where):
+    bipolar = [rows for kind, rows in tables if kind == "BJT"]
+    if len(bipolar) != 1 or len(bipolar[0].get("model", [])) != 1:
+        raise ModelError(f"{where}: ngspice printed no single BJT model")
+    rows = bipolar[0]
+    if rows.get("type") != ["pnp"]:
+        raise ModelError(f"{where}: the model is a {' '.join(rows.get('type', ['?']))}, not a pnp")
+    return {name: _number(words[0], name, where) for name, words in rows.items() if name not in ("model", "type")}
+
+
+def _check_values(values, where):
+    known = set(DC_PARAMETERS) | NON_DC_PARAMETERS | set(SWITCHED_OFF)
     known |= {coefficient for pair in TEMPERATURE_COEFFICIENTS.values() for coefficient in pair}
     if unknown := sorted(set(values) - known):
-        raise ModelError(f"{where}: parameters of {name} not handled: {', '.join(unknown)}")
-    if missing := [parameter for parameter in DC_PARAMETERS if parameter not in values]:
-        raise ModelError(f"{where}: {name} lacks {', '.join(missing)}")
-    if values.get("level") != 1:
-        raise ModelError(f"{where}: {name} is not a level 1 (Gummel-Poon) model")
-    if values.get("tlev", 0) != 0:
-        raise ModelError(f"{where}: {name} sets tlev {values['tlev']:g}, only tlev 0 is handled")
-    # The substrate terminal is tied to the collector, so only a zero ISS is handled.
-    if values.get("iss", 0) != 0:
-        raise ModelError(f"{where}: {name} has a substrate junction current, not handled")
+        raise ModelError(f"{where}: parameters not handled: {', '.join(unknown)}")
+    if missing := [name for name in DC_PARAMETERS if name not in values]:
+        raise ModelError(f"{where}: the model lacks {', '.join(missing)}")
+    for name, neutral in SWITCHED_OFF.items():
+        if values.get(name, neutral) != neutral:
+            raise ModelError(f"{where}: the model sets {name} {values[name]:g}, only {neutral:g} is handled")
 
 
-def load_pnp(corner, library=None, device=PNP_UNIT):
-    """The evaluated model card of the PNP unit at a corner section of the kit."""
-    found = read_library(corner, library)
-    bodies = found.subckts.get(device.lower())
-    if not bodies:
-        raise ModelError(f"no subcircuit {device} in section {corner} of {library or default_library()}")
-    if len(bodies) > 1:
-        raise ModelError(f"subcircuit {device} is defined at {', '.join(body[0].where for body in bodies)}")
-    body = bodies[0]
-    _, defaults = split_assignments(body[0].text, body[0].where)
-    local = {name: [(text, body[0].where)] for name, text in defaults.items()}
-    for card in body[1:-1]:
-        words = card.text.split()
-        if words[0].lower() == ".param":
-            head, values = split_assignments(card.text[len(words[0]):], card.where)
-            if head:
-                raise ModelError(f"{card.where}: cannot read '{head}'")
-            for name, text in values.items():
-                local.setdefault(name, []).append((text, card.where))
-    scope = Scope(local, Scope(found.params, name=f"section {corner}"), name=device)
-    card = _instance_line(body, device)
-    name, values = _card_values(card, scope)
-    _check_card(name, values, card.where)
-    return PnpModel(corner, device, name, card.where, values)
+def read_pnp(output, corner, device=PNP_UNIT):
+    """The PnpModel in what ngspice printed for pnp_deck."""
+    where = f"ngspice run of {device} at {corner}"
+    veb = _VEB_LINE.findall(output)
+    if len(veb) != 1:
+        raise ModelError(f"{where}: ngspice printed v(e) {len(veb)} times, not once")
+    instances = _tables(_section(output, _MARKS[0], _MARKS[1], where), where)
+    _check_instance(instances, device, where)
+    values = _model_values(_tables(_section(output, _MARKS[1], _MARKS[2], where), where), where)
+    _check_values(values, where)
+    return PnpModel(corner, device, values, _number(veb[0], "v(e)", where))
+
+
+def load_pnp(corner, library_root=None, device=PNP_UNIT, folder=None):
+    """The PNP unit's model at a corner, as ngspice holds it after reading the kit."""
+    return read_pnp(run_pnp(corner, device, library_root, folder), corner, device)
 
 
 # ============================================================================
@@ -589,9 +335,13 @@ def scaled(model, temp, without=()):
     factlog = (kelvin / nominal - 1) * values["eg"] / vt + values["xti"] * ratio
     bfactor = math.exp(ratio * values["xtb"])
 
+    # ngspice drops the XTB law once tbf1 or tbf2 is given, even as zero. showmod
+    # prints zero for a coefficient that is absent too, so a zero pair is read
+    # as absent, which is how the kit's card leaves them.
     def beta(name):
         first, second = TEMPERATURE_COEFFICIENTS[name]
-        return polynomial(name) if first in values or second in values else values[name] * bfactor
+        given = values.get(first, 0.0) != 0 or values.get(second, 0.0) != 0
+        return polynomial(name) if given else values[name] * bfactor
 
     found = Scaled(
         vt=vt,
@@ -704,8 +454,10 @@ def emitter_voltage(unit, current):
     raise ModelError(f"the base-collector voltage did not settle at {current:g} A")
 
 
+
+
 # ============================================================================
-# dVBE error of the array
+# dVBE error
 # ============================================================================
 
 @dataclass(frozen=True)
@@ -716,6 +468,8 @@ class DvbeError:
     veb_single: float
     veb_array:  float
     ideal:      float
+    current:    float = EMITTER_CURRENT    # into Q1, A
+    ratio:      float = 1.0                # current of the array over that of Q1
 
     @property
     def dvbe(self):
@@ -730,17 +484,26 @@ class DvbeError:
         return abs(self.error_pct)
 
 
-def dvbe_error(model, temp, units=ARRAY_UNITS, current=EMITTER_CURRENT, without=()):
-    """Error of VEB(1x) - VEB(units x) against (kT/q) ln 8, equal emitter currents."""
+def _dvbe(model, temp, units, current, ratio, without=()):
+    units = _units(units)
+    current = _positive(current, "current")
+    ratio = _positive(ratio, "current ratio")
     unit = scaled(model, temp, without)
     return DvbeError(
         corner=model.corner,
         temp=temp,
         units=units,
         veb_single=emitter_voltage(unit, current),
-        veb_array=emitter_voltage(unit, current / units),
+        veb_array=emitter_voltage(unit, ratio * current / units),
         ideal=thermal_voltage(temp) * math.log(ARRAY_UNITS),
+        current=current,
+        ratio=ratio,
     )
+
+
+def dvbe_error(model, temp, units=ARRAY_UNITS, current=EMITTER_CURRENT, without=()):
+    """Error of VEB(1x) - VEB(units x) against (kT/q) ln 8, equal emitter currents."""
+    return _dvbe(model, temp, units, current, 1.0, without)
 
 
 def error_split(model, temp, current=EMITTER_CURRENT):
@@ -753,28 +516,173 @@ def error_split(model, temp, current=EMITTER_CURRENT):
     return shares
 
 
-def corner_table(units=ARRAY_UNITS, corners=CORNERS, temps=TEMPERATURES, library=None):
-    """DvbeError at every corner and temperature."""
-    table = []
-    for corner in corners:
-        model = load_pnp(corner, library)
-        table += [dvbe_error(model, temp, units) for temp in temps]
-    return table
+def corner_table(units=ARRAY_UNITS, corners=CORNERS, temps=TEMPERATURES, library_root=None, models=None):
+    """DvbeError at every corner and temperature, equal emitter currents."""
+    models = models or {corner: load_pnp(corner, library_root) for corner in corners}
+    return [dvbe_error(models[corner], temp, units) for corner in corners for temp in temps]
 
 
 # ----------------------------------------------------------------------------
+# Pass and fail
+# ----------------------------------------------------------------------------
+def within_limit(error_pct, limit=CORE_DVBE_LIMIT_PCT):
+    """True when the error, either sign, is at most limit."""
+    return abs(_finite(error_pct, "reading")) <= _positive(limit, "limit")
+
+
+def past_limit(error_pct, limit=CORE_DVBE_LIMIT_PCT, margin=FAULT_MARGIN_PCT):
+    """True when the error, either sign, lies margin points or more beyond limit."""
+    if _finite(margin, "margin") < 0:
+        raise ModelError(f"margin {margin!r} is below zero")
+    return abs(_finite(error_pct, "reading")) >= _positive(limit, "limit") + margin
+
+
+# ============================================================================
+# Core of ptat_bias
+# ============================================================================
+
+def q1_current(temp, corner="tt", library=None):
+    """Emitter current of Q1 in A: the current of R at (kT/q) ln 8, over MIRROR_RATIO."""
+    from oshprim import passives
+    return passives.core_current(temp, corner, library) / MIRROR_RATIO
+
+
+def core_dvbe_error(model, temp, units=ARRAY_UNITS, current=None, ratio=MIRROR_RATIO):
+    """dVBE error of the core: Q1 at current, the array's units sharing ratio times it."""
+    if current is None:
+        current = q1_current(temp, model.corner)
+    return _dvbe(model, temp, units, current, ratio)
+
+
+def core_table(models, units=ARRAY_UNITS, temps=TEMPERATURES):
+    """Centred DvbeError of the core at every corner in models and every temperature."""
+    return [core_dvbe_error(model, temp, units) for model in models.values() for temp in temps]
+
+
+# ----------------------------------------------------------------------------
+# R sizing
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Sizing:
+    corner:           str
+    temp:             float
+    current:          float    # Q1, A
+    voltage:          float    # VEB(Q1) - VEB(array), V
+    resistance:       float    # ohm, at ratio x current
+    exact_length:     float    # um
+    length:           float    # um, on the grid
+    length_current:   float    # Q1 at length, A
+    drawn_length:     float    # um
+    drawn_current:    float    # Q1 at drawn_length, A
+
+
+def _resistor_cell():
+    from oshprim.layout import resistor_array
+    params = resistor_array.check(resistor_array.CELLS[RESISTOR_CELL])
+    return params["width"], params["length"], params["pattern"].count("A")
+
+
+def string_resistance(length, temp, current, corner="tt", library=None):
+    """R of the core's string in ohm, with unit length in um and current in A through it."""
+    from oshprim import passives
+    width, _, count = _resistor_cell()
+    units = passives.string(passives.kit(corner, library), width, _positive(length, "length"), count, temp,
+                            _positive(current, "current"), passives.CORE_LOW_END)
+    return passives.resistance(units)
+
+
+def on_grid(length):
+    from oshprim.layout import resistor_array
+    grid = resistor_array.LENGTH_GRID
+    return round(round(length / grid) * grid, 9)
+
+
+def unit_length(resistance, temp, current, corner="tt", library=None):
+    """Unit length in um at which the string reaches resistance, between the cell's limits."""
+    from oshprim.layout import resistor_array
+    resistance = _positive(resistance, "resistance")
+    low, high = resistor_array.MIN_LENGTH, resistor_array.MAX_LENGTH
+
+    def excess(length):
+        return string_resistance(length, temp, current, corner, library) - resistance
+
+    if not excess(low) <= 0 <= excess(high):
+        raise ModelError(f"no unit length from {low:g} to {high:g} um gives {resistance:.6g} ohm")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if excess(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def loop_current(model, temp, length, ratio=MIRROR_RATIO, library=None):
+    """Q1 current in A at which VEB(Q1) - VEB(array) drives ratio times it through R."""
+    current = EMITTER_CURRENT
+    for _ in range(50):
+        voltage = core_dvbe_error(model, temp, current=current, ratio=ratio).dvbe
+        resistance = string_resistance(length, temp, ratio * current, model.corner, library)
+        following = _positive(voltage, "VEB(Q1) - VEB(array)") / (ratio * resistance)
+        if abs(following - current) <= 1e-9 * current:
+            return following
+        current = following
+    raise ModelError(f"the core current did not settle at {model.corner}, {temp:g} C")
+
+
+def size_resistor(model, current=OUTPUT_CURRENT, temp=SIZING_TEMP, ratio=MIRROR_RATIO, library=None):
+    """R and its unit length for a Q1 current, and what the drawn cell gives."""
+    current = _positive(current, "current")
+    voltage = _positive(core_dvbe_error(model, temp, current=current, ratio=ratio).dvbe, "VEB(Q1) - VEB(array)")
+    resistance = voltage / (ratio * current)
+    exact = unit_length(resistance, temp, ratio * current, model.corner, library)
+    length = on_grid(exact)
+    _, drawn, _ = _resistor_cell()
+    return Sizing(
+        corner=model.corner,
+        temp=temp,
+        current=current,
+        voltage=voltage,
+        resistance=resistance,
+        exact_length=exact,
+        length=length,
+        length_current=loop_current(model, temp, length, ratio, library),
+        drawn_length=drawn,
+        drawn_current=loop_current(model, temp, drawn, ratio, library),
+    )
+
+
+# ============================================================================
 # Report
-# ----------------------------------------------------------------------------
-def report(library=None):
-    lines = [f"{'corner':<7}{'temp C':>8}{'clean %':>10}{'1:7 %':>10}{'1:7 past limit':>16}"]
-    clean = corner_table(ARRAY_UNITS, library=library)
-    fault = corner_table(FAULT_UNITS, library=library)
+# ============================================================================
+
+def report(library_root=None):
+    models = {corner: load_pnp(corner, library_root) for corner in CORNERS}
+
+    lines = ["pnp_array, 1 uA into Q1 and into the array",
+             f"{'corner':<7}{'temp C':>8}{'clean %':>10}{'1:7 %':>10}{'1:7 past limit':>16}"]
+    clean = corner_table(ARRAY_UNITS, models=models)
+    fault = corner_table(FAULT_UNITS, models=models)
     for good, bad in zip(clean, fault):
         lines.append(f"{good.corner:<7}{good.temp:>8g}{good.error_pct:>+10.3f}{bad.error_pct:>+10.3f}"
                      f"{bad.abs_error_pct - DVBE_LIMIT_PCT:>16.3f}")
-    model = load_pnp("tt", library)
-    lines += ["", f"split at tt, 27 C ({model.card_name}, {model.where})"]
-    lines += [f"  {term:<12}{share:>+9.4f}" for term, share in error_split(model, 27.0).items()]
+
+    lines += ["", f"ptat_bias core, Q1 at I, the array at {MIRROR_RATIO} I, limit {CORE_DVBE_LIMIT_PCT:g} %",
+              f"{'corner':<7}{'temp C':>8}{'I uA':>9}{'clean %':>10}{'1:7 %':>10}{'1:7 past limit':>16}"]
+    for good, bad in zip(core_table(models), core_table(models, FAULT_UNITS)):
+        lines.append(f"{good.corner:<7}{good.temp:>8g}{good.current * 1e6:>9.4f}{good.error_pct:>+10.3f}"
+                     f"{bad.error_pct:>+10.3f}{bad.abs_error_pct - CORE_DVBE_LIMIT_PCT:>16.3f}")
+
+    lines += ["", f"split at tt, 27 C, 1 uA into each ({PNP_UNIT}, parameters from ngspice)"]
+    lines += [f"  {term:<12}{share:>+9.4f}" for term, share in error_split(models["tt"], 27.0).items()]
+
+    sizing = size_resistor(models[SIZING_CORNER])
+    lines += ["", f"R for {sizing.current * 1e6:g} uA out of Q1 at {sizing.corner}, {sizing.temp:g} C",
+              f"  VEB(Q1) - VEB(array)     {sizing.voltage * 1e3:10.4f} mV",
+              f"  R                        {sizing.resistance / 1e3:10.4f} kohm",
+              f"  unit length, exact       {sizing.exact_length:10.4f} um",
+              f"  unit length, on grid     {sizing.length:10.2f} um, {sizing.length_current * 1e6:.4f} uA",
+              f"  unit length, drawn       {sizing.drawn_length:10.2f} um, {sizing.drawn_current * 1e6:.4f} uA"]
     return "\n".join(lines)
 
 
