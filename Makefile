@@ -28,7 +28,8 @@ views: $(VENV)/done
 	$(PYTHON) -m oshprim.views --out build
 	signoff extract $(CONFIG)
 
-RINGED := guard_ring pnp_array resistor_array resistor_pair mim_tile mim_tile_2x2 mirror mirror_nmos
+RINGED := guard_ring pnp_array resistor_array resistor_pair mim_tile mim_tile_2x2 mirror mirror_nmos \
+          ptat_bias_pmos ptat_bias_load ptat_bias_nmos
 
 check-rings: $(VENV)/done
 	@for cell in $(RINGED); do \

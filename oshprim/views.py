@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from oshprim.layout import guard_ring, magic, mim_tile, mirror, pnp_array, resistor_array
+from oshprim.layout import guard_ring, magic, mim_tile, mirror, pnp_array, ptat_bias, resistor_array
 
 PRIMITIVES = {
     "guard_ring":     guard_ring,
@@ -19,8 +19,15 @@ PRIMITIVES = {
 # a primitive with a CELLS table builds one cell for each of its entries
 CELLS = {cell: module for name, module in PRIMITIVES.items() for cell in getattr(module, "CELLS", [name])}
 
+# cells drawn so far only as a schematic
+SCHEMATICS = {
+    "ptat_bias": ptat_bias,
+}
+
 
 def build(cell, out_dir):
+    if cell in SCHEMATICS:
+        return SCHEMATICS[cell].build(out_dir)
     module = CELLS[cell]
     if hasattr(module, "CELLS"):
         return module.build(out_dir, module.CELLS[cell], cell)
@@ -33,8 +40,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     args = parser.parse_args(argv)
 
-    names = args.cells or list(CELLS)
-    unknown = [name for name in names if name not in CELLS]
+    names = args.cells or [*CELLS, *SCHEMATICS]
+    unknown = [name for name in names if name not in CELLS and name not in SCHEMATICS]
     if unknown:
         print(f"views: no cell named {', '.join(unknown)}", file=sys.stderr)
         return 2

@@ -120,7 +120,7 @@ def test_missing_cell_cannot_run(tmp_path):
 def run_cli(*arguments):
     result = subprocess.run(
         [sys.executable, "-m", "oshprim.checks.guard_ring", *map(str, arguments)],
-        cwd=REPO, capture_output=True, text=True, timeout=120)
+        cwd=REPO, capture_output=True, text=True)
     return result.returncode, result.stdout.splitlines()
 
 

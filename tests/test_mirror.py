@@ -126,6 +126,28 @@ def test_missing_nets_are_refused():
         mirror.check({"nets": nets})
 
 
+# ----------------------------------------------------------------------------
+# Unmatched PMOS devices
+# ----------------------------------------------------------------------------
+LOAD = mirror.CELLS["ptat_bias_load"]
+
+
+def test_unmatched_pmos_may_take_another_source():
+    params = mirror.check(LOAD)
+    assert params["nets"]["U"]["source"] == "PC"
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"unmatched": []}, "source of PMOS device U must be VDD"),
+    ({"unmatched": ["U", "Q"]}, "unmatched names device 'Q'"),
+    ({"unmatched": "U"}, "unmatched must be a list"),
+    ({"unmatched": ["U"], "centroid": ["LU"]}, "centroid group 'LU' holds a device listed as unmatched"),
+])
+def test_bad_unmatched_lists_are_refused(change, words):
+    with pytest.raises(ValueError, match=re.escape(words)):
+        mirror.check({**LOAD, **change})
+
+
 def test_nets_without_a_cascode_row_need_no_cascode_gate():
     nets = {letter: {key: net for key, net in entry.items() if key != "cascode"}
             for letter, entry in mirror.PMOS_NETS.items()}

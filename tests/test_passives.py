@@ -6,12 +6,13 @@ import math
 
 import pytest
 
-from oshprim import passives
+from oshprim import analysis, passives
 from oshprim.analysis import ModelError
 from oshprim.layout import resistor_array
 
-# 53.8 mV across R at 1.0 uA and 27 C in the core
-CORE_RESISTANCE = 53.8e3
+# 53.8 mV across R at 27 C, with R carrying 1.0242 uA, the Q2 side's share
+# when each core source gives 1.0 uA
+CORE_RESISTANCE = 52.5e3
 
 
 @pytest.fixture(scope="module")
@@ -143,9 +144,10 @@ def test_capacitance_error_is_taken_both_ways(monkeypatch, cell, tiles, simulate
 # ----------------------------------------------------------------------------
 # Core current
 # ----------------------------------------------------------------------------
+# R carries the Q2 side's current, 2.42 % above that of each core source
 @pytest.mark.parametrize("temp, planned", [(-40, 0.66e-6), (27, 1.00e-6), (125, 1.69e-6)])
 def test_core_current_meets_the_planned_figure(temp, planned):
-    assert passives.core_current(temp) == pytest.approx(planned, rel=0.01)
+    assert passives.core_current(temp) == pytest.approx(planned * analysis.MIRROR_RATIO, rel=0.01)
 
 
 def test_core_current_is_dvbe_over_the_core_resistor(typical):

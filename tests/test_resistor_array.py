@@ -107,7 +107,7 @@ def test_pair_interleaves_two_chains_of_eight():
 def test_template_repeats_units_without_m():
     text = resistor_array.render(resistor_array.CELLS["resistor_pair"], "resistor_pair")
     assert not re.search(r"\bm\s*=", text, re.I)
-    assert all(fields[-2:] == ["sky130_fd_pr__res_xhigh_po_0p69", "l=2.14"] for fields in _devices(text))
+    assert all(fields[-2:] == ["sky130_fd_pr__res_xhigh_po_0p69", "l=2.09"] for fields in _devices(text))
 
 
 def test_chain_alternates_its_ends():

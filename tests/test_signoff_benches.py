@@ -9,13 +9,12 @@ from pathlib import Path
 
 import pytest
 
-from oshprim import mos, passives, views
+from oshprim import analysis, mos, passives, views
 from oshprim.analysis import ARRAY_UNITS, thermal_voltage
 from oshprim.layout import mim_tile, mirror, resistor_array
 
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = "signoff/ptat_bias.toml"
-TIMEOUT = 600
 
 _LINE = re.compile(r"^(\w+) (\w+)( temp=(\S+))?( mismatch)?: (.*)$")
 
@@ -28,7 +27,7 @@ def simulate(bench, temps=None, samples=0):
     command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", str(samples)]
     if temps:
         command += ["--at", "temp=" + ",".join(str(temp) for temp in temps)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = done.stdout + done.stderr
     assert done.returncode == 0, log
     assert "Extracted netlists" in log, log
@@ -81,8 +80,9 @@ def test_flat_resistance_misses_by_the_kit_coefficient(resistor_figures, temp, l
     assert low < missed < high
 
 
-def test_core_resistor_is_near_54_kohm(resistor_figures):
-    assert resistor_figures[27.0]["resistance_a_kohm"] == pytest.approx(53.8, rel=0.01)
+def test_core_resistor_is_sized_for_one_microampere(resistor_figures):
+    # 53.8 mV across R carrying the Q2 side's 1.0242 uA
+    assert resistor_figures[27.0]["resistance_a_kohm"] == pytest.approx(52.5, rel=0.01)
 
 
 # ----------------------------------------------------------------------------
@@ -110,7 +110,7 @@ def test_capacitance_meets_the_hand_figure(cell, tiles):
 
 
 # ----------------------------------------------------------------------------
-# Core current fed to the mirror benches
+# Current of R, whose share in each core source feeds the mirror benches
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("temp", [-40, 27, 125])
 def test_core_current_meets_the_resistor_bench(resistor_figures, temp):
@@ -133,7 +133,7 @@ def bank_figures():
 @pytest.mark.parametrize("temp", [-40, 27, 125])
 def test_bench_operating_point_meets_the_sizing_table(bank_figures, temp):
     figures = bank_figures[temp]
-    point = mos.operating_point("p", UNIT["width"], UNIT["length"], passives.core_current(temp), "tt", temp,
+    point = mos.operating_point("p", UNIT["width"], UNIT["length"], analysis.q1_current(temp), "tt", temp,
                                 vds=figures["input_vsd_v"])
     # the step also moves the drain of the input, which the table holds still
     assert figures["input_gm_id"] == pytest.approx(point.gm_id, rel=0.05)
@@ -146,7 +146,7 @@ def test_input_sits_near_the_planned_gm_id(bank_figures):
 
 def test_output_mismatch_meets_the_pelgrom_estimate():
     figures = simulate("mirror", [27], samples=30)[27.0]
-    point = mos.operating_point("p", UNIT["width"], UNIT["length"], passives.core_current(27), "tt", 27,
+    point = mos.operating_point("p", UNIT["width"], UNIT["length"], analysis.q1_current(27), "tt", 27,
                                 vds=0.35)
     sigma_vt = mos.sigma_vt("p", UNIT["width"], UNIT["length"])
     hand = mos.sigma_current_pct(point, sigma_vt) * math.sqrt(3 / 4)

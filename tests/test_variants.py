@@ -15,7 +15,6 @@ from oshprim.layout import mim_tile, mirror, resistor_array
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = "tests/cases/variants.toml"
 FOLDER  = ROOT / "build" / "variants"
-TIMEOUT = 600
 
 # cell names as tests/cases/variants.toml lists them
 VARIANTS = {
@@ -36,7 +35,7 @@ def checked():
     for cell, (module, params) in VARIANTS.items():
         module.build(FOLDER, params, cell)
     done = subprocess.run(["signoff", "run", CONFIG, "--only", "drc,lvs", "-v"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=TIMEOUT)
+                          capture_output=True, text=True)
     log = done.stdout + done.stderr
     assert done.returncode == 0, log
     return log

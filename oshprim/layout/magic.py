@@ -87,7 +87,7 @@ def run(lines, work_dir, name):
         f"puts \"{DONE}\"\nquit -noprompt\n")
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), script.name],
-        cwd=work_dir, capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
+        cwd=work_dir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     output = result.stdout + result.stderr
     (work_dir / f"{name}.out").write_text(output)
 

@@ -50,6 +50,38 @@ DEFAULTS = {
     "widths":   {},          # finger width of single letters
     "nets":     PMOS_NETS,
     "centroid": [],          # groups of letters that must share one centroid
+    "unmatched": [],         # PMOS letters whose source may leave the well net
+}
+
+# banks of ptat_bias: the core sources, the tail copy and the outputs; the
+# OTA load with the cascode-bias diode and the detector pull-up; the OTA pair
+# with its tail, the detector, the start-up devices and the cascode-bias sink
+CORE_PMOS_NETS = {
+    "A": {"gate": "PG", "drain": "E1",    "source": "VDD", "cascode": "PC"},
+    "B": {"gate": "PG", "drain": "S2",    "source": "VDD", "cascode": "PC"},
+    "T": {"gate": "PG", "drain": "NB",    "source": "VDD", "cascode": "PC"},
+    "C": {"gate": "PG", "drain": "IOUT0", "source": "VDD", "cascode": "PC"},
+    "E": {"gate": "PG", "drain": "IOUT1", "source": "VDD", "cascode": "PC"},
+    "F": {"gate": "PG", "drain": "IOUT2", "source": "VDD", "cascode": "PC"},
+    "G": {"gate": "PG", "drain": "IOUT3", "source": "VDD", "cascode": "PC"},
+}
+
+CORE_LOAD_NETS = {
+    "L": {"gate": "OUTA", "drain": "OUTA", "source": "VDD"},
+    "M": {"gate": "OUTA", "drain": "PG",   "source": "VDD"},
+    "P": {"gate": "PC",   "drain": "PC",   "source": "VDD"},
+    "U": {"gate": "NB",   "drain": "DET",  "source": "PC"},
+}
+
+CORE_NMOS_NETS = {
+    "A": {"gate": "S2",  "drain": "OUTA", "source": "TAIL"},
+    "B": {"gate": "E1",  "drain": "PG",   "source": "TAIL"},
+    "T": {"gate": "NB",  "drain": "TAIL", "source": "VSS"},
+    "N": {"gate": "NB",  "drain": "NB",   "source": "VSS"},
+    "K": {"gate": "NB",  "drain": "DET",  "source": "VSS"},
+    "S": {"gate": "DET", "drain": "PG",   "source": "VSS"},
+    "R": {"gate": "DET", "drain": "PC",   "source": "VSS"},
+    "P": {"gate": "NB",  "drain": "PC",   "source": "VSS"},
 }
 
 CELLS = {
@@ -62,6 +94,29 @@ CELLS = {
         "pattern":  "DKNABTBANSD",
         "widths":   {"K": 2.5, "S": 1.0},
         "nets":     NMOS_NETS,
+        "centroid": ["AB", "NT"],
+    },
+    "ptat_bias_pmos": {
+        "pattern":  "DCAETFBGD",
+        "widths":   {"B": 7.68},
+        "nets":     CORE_PMOS_NETS,
+    },
+    "ptat_bias_load": {
+        "width":     2.0,
+        "cascode":   None,
+        "pattern":   "DLPUMD",
+        "widths":    {"P": 0.5, "U": 0.42},
+        "nets":      CORE_LOAD_NETS,
+        "unmatched": ["U"],
+    },
+    "ptat_bias_nmos": {
+        "kind":     "n",
+        "width":    5.0,
+        "length":   5.0,
+        "cascode":  None,
+        "pattern":  "DPKNABABTBABANSRD",
+        "widths":   {"K": 2.5, "S": 1.0, "R": 1.0, "P": 2.5},
+        "nets":     CORE_NMOS_NETS,
         "centroid": ["AB", "NT"],
     },
 }
@@ -170,7 +225,7 @@ def _check_nets(merged):
         for key, net in entry.items():
             if not isinstance(net, str) or not _NET.fullmatch(net) or re.fullmatch(r"[A-Z]\d+_[CS]\d*", net):
                 raise ValueError(f"mirror: {key} net {net!r} of device {letter} is not a plain upper-case name")
-        if kind == "p" and entry["source"] != RING_NET["p"]:
+        if kind == "p" and entry["source"] != RING_NET["p"] and letter not in merged["unmatched"]:
             raise ValueError(f"mirror: the source of PMOS device {letter} must be {RING_NET['p']}, "
                              "the well, to avoid a body effect that the units do not share")
 
@@ -216,8 +271,15 @@ def check(params=None):
         raise ValueError(f"mirror: pattern {pattern!r} has {len(pattern)} units, "
                          f"more than the {MAX_UNITS} that one row holds")
 
+    unmatched = merged["unmatched"]
+    if not isinstance(unmatched, list) or not all(isinstance(letter, str) for letter in unmatched):
+        raise ValueError(f"mirror: unmatched must be a list of letters, not {unmatched!r}")
     _check_nets(merged)
     letters = set(inner)
+    if stray := sorted(set(unmatched) - letters):
+        raise ValueError(f"mirror: unmatched names device {stray[0]!r}, which has no unit in pattern {pattern!r}")
+    if paired := [group for group in merged["centroid"] if isinstance(group, str) and set(group) & set(unmatched)]:
+        raise ValueError(f"mirror: centroid group {paired[0]!r} holds a device listed as unmatched")
     missing = sorted(letters - set(merged["nets"]))
     if missing:
         raise ValueError(f"mirror: pattern {pattern!r} places device {missing[0]}, which has no nets")

@@ -17,7 +17,7 @@ GENCELL = f"sky130::{DEVICE}"
 
 DEFAULTS = {
     "width":   0.69,
-    "length":  2.14,           # body length of one unit, the kit's l
+    "length":  2.09,           # body length of one unit, the kit's l
     "pattern": "DAAAAAAAAD",   # left to right, D for a dummy
 }
 
