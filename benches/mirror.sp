@@ -3,7 +3,7 @@
 * mirror.sp    four cascoded outputs against the diode-connected input
 * ============================================================================
 * Run through oshprim.bench --core-current, which sets core_current to the
-* current of the core at this temperature.
+* current of one core source at this temperature.
 
 .param core_scale=1 hold_at_input=1
 

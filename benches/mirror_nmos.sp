@@ -3,7 +3,7 @@
 * mirror_nmos.sp    amplifier pair, tail copy and start-up device
 * ============================================================================
 * Run through oshprim.bench --core-current, which sets core_current to the
-* current of the core at this temperature.
+* current of one core source at this temperature.
 
 .param step=0 detector_on=0
 

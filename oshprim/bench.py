@@ -20,7 +20,17 @@ WRAPPER      = "oshprim_tc_"
 MODEL_FILE   = "models_resistors.spice"
 
 _FIGURE      = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+_NODE        = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 _DEVICE      = re.compile(rf"^{XHIGH_PO}(_\d+p\d+)?$", re.I)
+
+# ----------------------------------------------------------------------------
+# Operating points outside the rails
+# ----------------------------------------------------------------------------
+# A node may sit this far outside the supply, for junction drops of
+# picoamperes, before the operating point counts as a false solution.
+RAIL_MARGIN  = 0.05
+RAILS_GLOB   = "rails*.txt"
+RAILS_SCOPE  = "xdut."      # nodes of the cell under test; bench nodes may hold other values
 
 
 class BenchError(RuntimeError):
@@ -122,8 +132,9 @@ def compose(deck_text, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
-def parse_figures(output):
-    figures = {}
+def parse_figures(output, repeated=()):
+    """{name: value}, or {name: [values]} for the names in repeated."""
+    figures = {name: [] for name in repeated}
     for line in output.splitlines():
         match = _FIGURE.match(line)
         if not match:
@@ -135,22 +146,64 @@ def parse_figures(output):
             raise BenchError(f"figure {name} is not a number: {text}") from None
         if not math.isfinite(value):
             raise BenchError(f"figure {name} is {text}")
-        if name in figures:
+        if name in repeated:
+            figures[name].append(value)
+        elif name in figures:
             raise BenchError(f"figure {name} is printed twice")
-        figures[name] = value
+        else:
+            figures[name] = value
+    if empty := [name for name in repeated if not figures[name]]:
+        raise BenchError(f"figure {empty[0]} is never printed")
     return figures
 
 
-def run(deck_text, header, netlist_text, folder):
-    """Runs one deck on one netlist in folder and returns its figures."""
+def check_rails(folder, supply="vdd"):
+    """Every node of the cell under test that the deck wrote with 'print all >
+    rails....txt' lies between 0 V and the supply node of the same file; a
+    point outside them is a false one."""
+    files = sorted(Path(folder).glob(RAILS_GLOB))
+    if not files:
+        raise BenchError(f"the deck wrote no {RAILS_GLOB} in {folder}")
+    for path in files:
+        values = {}
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            if not line.strip():
+                continue
+            match = _NODE.match(line)
+            if not match:
+                raise BenchError(f"{path.name} line {number} cannot be read: {line.strip()}")
+            try:
+                values[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise BenchError(f"{path.name} line {number}: {match[1]} is not a number") from None
+        if supply not in values:
+            raise BenchError(f"{path.name} holds no supply node {supply}")
+        high = values[supply]
+        nodes = {name: value for name, value in values.items()
+                 if name.startswith(RAILS_SCOPE) and not name.endswith("#branch")}
+        if not nodes:
+            raise BenchError(f"{path.name} holds no node of the cell under test ({RAILS_SCOPE}*)")
+        for name, value in nodes.items():
+            if not math.isfinite(value) or not -RAIL_MARGIN <= value <= high + RAIL_MARGIN:
+                raise BenchError(f"{path.name}: node {name} at {value:.4g} V lies outside the supply "
+                                 f"of 0 to {high:g} V, a false operating point")
+
+
+def run(deck_text, header, netlist_text, folder, repeated=(), rails=False):
+    """Runs one deck on one netlist in folder and returns its figures. With
+    rails, every node that the deck wrote must lie within the supply."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob(RAILS_GLOB):
+        stale.unlink()
     (folder / "netlist.spice").write_text(netlist_text)
     try:
         output = spice.ngspice(compose(deck_text, header, "netlist.spice"), folder)
     except spice.SimulationError as error:
         raise BenchError(str(error)) from None
-    figures = parse_figures(output)
+    if rails:
+        check_rails(folder)
+    figures = parse_figures(output, repeated)
     if not figures:
         raise BenchError(f"ngspice printed no figures in {folder}")
     return figures
@@ -176,19 +229,21 @@ def with_params(deck_text, params):
     return "\n".join([title, *lines, rest])
 
 
-def measure(deck, flat=False, params=None):
-    """Figures of a deck run on signoff's netlist with the kit's R(T) restored."""
-    deck_text = with_params(Path(deck).read_text(), params)
+def measure(deck, flat=False, params=None, repeated=(), rails=False):
+    """Figures of a deck run on signoff's netlist with the kit's R(T) restored.
+    The deck also gets temp_c, the temperature in C, for its node sets."""
     header = Path(environment_value("SIGNOFF_HEADER"))
     netlist = Path(environment_value("SIGNOFF_NETLIST")).read_text()
     folder = Path(environment_value("SIGNOFF_DIR"))
     temp = float(environment_value("SIGNOFF_TEMP"))
+    deck_text = with_params(Path(deck).read_text(), {"temp_c": temp, **(params or {})})
 
     restored, _ = restore(netlist, temp, kit_models(header))
-    figures = run(deck_text, header, restored, folder / "restored")
+    figures = run(deck_text, header, restored, folder / "restored", repeated, rails)
     if flat:
         figures.update({f"{name}_flat": value
-                        for name, value in run(deck_text, header, netlist, folder / "flat").items()})
+                        for name, value in run(deck_text, header, netlist, folder / "flat", repeated,
+                                               rails).items()})
     return figures
 
 
@@ -199,18 +254,22 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--flat", action="store_true", help="also run the netlist as ngspice leaves it")
     parser.add_argument("--compare", help="add the hand comparison of this cell")
+    parser.add_argument("--rails", action="store_true",
+                        help="fail the run when a node that the deck writes to rails*.txt leaves the supply")
+    parser.add_argument("--repeated", action="append", default=[], metavar="NAME",
+                        help="a figure that the deck prints more than once, each value judged")
     parser.add_argument("--core-current", action="store_true",
-                        help="set .param core_current to the current that R of the core gives at this temperature")
+                        help="set .param core_current to the current of one core source at this temperature")
     arguments = parser.parse_args(argv)
 
-    from oshprim import passives
+    from oshprim import analysis, passives
     try:
         if arguments.compare and arguments.compare not in passives.COMPARISONS:
             raise BenchError(f"no hand comparison for {arguments.compare}")
         params = {}
         if arguments.core_current:
-            params["core_current"] = passives.core_current(float(environment_value("SIGNOFF_TEMP")))
-        figures = measure(arguments.deck, arguments.flat, params)
+            params["core_current"] = analysis.q1_current(float(environment_value("SIGNOFF_TEMP")))
+        figures = measure(arguments.deck, arguments.flat, params, tuple(arguments.repeated), arguments.rails)
         if arguments.core_current:
             figures["core_current_ua"] = 1e6 * params["core_current"]
         if arguments.compare:
@@ -219,7 +278,8 @@ def main(argv=None):
         print(f"bench: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {each:.6g}")
     return 0
 
 

@@ -16,9 +16,12 @@ _ENVIRONMENT = Environment(loader=PackageLoader("oshprim"), undefined=StrictUnde
 # ----------------------------------------------------------------------------
 # ngspice output that voids a run
 # ----------------------------------------------------------------------------
+# A singular matrix on the first Newton pass is only a warning when gmin
+# stepping then converges. Once source stepping fails too, ngspice falls
+# back on a transient operating point, which is not trusted.
 FAILURE = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|\berror:|simulation\(s\) aborted|"
                      r"simulation interrupted|interrupted due to error|timestep too small|no convergence|"
-                     r"singular matrix|no such (command|vector)|is not a valid .* line, ignored|"
+                     r"source stepping failed|no such (command|vector)|is not a valid .* line, ignored|"
                      r"undefined parameter|unable to open input file|could not find a valid modelname|"
                      r"too (few|many) parameters for subcircuit", re.I)
 

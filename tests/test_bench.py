@@ -197,3 +197,91 @@ def test_core_current_without_temperature_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert bench.main(["benches/mirror.sp", "--core-current"]) == 1
     assert "SIGNOFF_TEMP is not set" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Figures printed more than once
+# ----------------------------------------------------------------------------
+def test_repeated_figure_keeps_every_value():
+    figures = bench.parse_figures("current = 1\ncurrent = 2\nsupply = 3\n", repeated=("current",))
+    assert figures == {"current": [1.0, 2.0], "supply": 3.0}
+
+
+def test_repeated_figure_never_printed_fails():
+    with pytest.raises(bench.BenchError, match="never printed"):
+        bench.parse_figures("supply = 3\n", repeated=("current",))
+
+
+def test_unlisted_figure_printed_twice_still_fails():
+    with pytest.raises(bench.BenchError, match="twice"):
+        bench.parse_figures("current = 1\ncurrent = 2\n", repeated=("supply",))
+
+
+# ----------------------------------------------------------------------------
+# Operating points outside the rails
+# ----------------------------------------------------------------------------
+def _rails(tmp_path, text, name="rails.txt"):
+    (tmp_path / name).write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("value", ["-0.049", "1.849", "0.9"])
+def test_nodes_inside_the_rails_pass(tmp_path, value):
+    bench.check_rails(_rails(tmp_path, f"vdd = 1.8\nxdut.pg = {value}\nvsup#branch = -5e-6\n"))
+
+
+@pytest.mark.parametrize("value", ["-0.051", "1.851", "-2e9", "nan"])
+def test_node_outside_the_rails_fails(tmp_path, value):
+    with pytest.raises(bench.BenchError, match="outside the supply"):
+        bench.check_rails(_rails(tmp_path, f"vdd = 1.8\nxdut.pg = {value}\n"))
+
+
+def test_rails_follow_the_supply_node_of_each_file(tmp_path):
+    _rails(tmp_path, "vdd = 1.98\nxdut.pg = 1.95\n", "rails_1.txt")
+    bench.check_rails(tmp_path)
+    _rails(tmp_path, "vdd = 1.62\nxdut.pg = 1.95\n", "rails_2.txt")
+    with pytest.raises(bench.BenchError, match="rails_2.txt"):
+        bench.check_rails(tmp_path)
+
+
+def test_bench_nodes_are_not_held_to_the_rails(tmp_path):
+    bench.check_rails(_rails(tmp_path, "vdd = 1.8\ncelsius = 125\nxdut.pg = 1.0\n"))
+
+
+@pytest.mark.parametrize("text, words", [
+    ("xdut.pg = 1.0\n", "no supply node"),
+    ("vdd = 1.8\ncelsius = 27\n", "no node of the cell"),
+    ("vdd = 1.8\nxdut.pg 1.0\n", "cannot be read"),
+    ("vdd = 1.8\nxdut.pg = high\n", "not a number"),
+])
+def test_garbled_rails_file_fails(tmp_path, text, words):
+    with pytest.raises(bench.BenchError, match=words):
+        bench.check_rails(_rails(tmp_path, text))
+
+
+def test_missing_rails_file_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="wrote no"):
+        bench.check_rails(tmp_path)
+
+
+def test_false_operating_point_fails_the_run(tmp_path):
+    # a node forced to -2 V stands for the far-off solutions ngspice can land in
+    deck = ("** rails\nvsup vdd 0 1.8\nxdut vdd 0 cell\n.control\nop\nprint all > rails.txt\n"
+            "echo \"volts = $&v(xdut.n)\"\n.endc\n.end\n")
+    netlist = ".subckt cell a b\nvneg n b -2\nr1 a b 1k\n.ends cell\n"
+    with pytest.raises(bench.BenchError, match="xdut.n"):
+        bench.run(deck, kit_header.write(tmp_path), netlist, tmp_path / "run", rails=True)
+    assert bench.run(deck.replace("-2", "2"), kit_header.write(tmp_path),
+                     netlist.replace("-2", "0.5"), tmp_path / "run", rails=True)["volts"] == pytest.approx(0.5)
+
+
+def test_deck_gets_the_temperature(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("** temperature\nv1 a 0 {temp_c}\nr1 a 0 1\n.control\nop\necho \"volts = $&v(a)\"\n.endc\n.end\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(kit_header.write(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert bench.measure(deck)["volts"] == pytest.approx(-40)

@@ -1,0 +1,106 @@
+** ptat_bias startup testbench
+* ============================================================================
+* startup.sp    time for every output to reach 90 % after a ramp
+* ============================================================================
+* Run through oshprim.bench, which sets temp_c for the node sets.
+
+xdut vdd 0 out0 out1 out2 out3 ptat_bias
+
+vsup  vdd  0 dc {vdd} pwl(0 0 10u {vdd})
+vout0 out0 0 0.6
+vout1 out1 0 0.6
+vout2 out2 0 0.6
+vout3 out3 0 0.6
+
+* near the on state at this supply and temperature, away from the state
+* with PG near VSS
+.nodeset v(xdut.pg)={vdd - 0.82} v(xdut.pc)={vdd - 1.056 - 0.0009*(temp_c - 27)}
+.nodeset v(xdut.e1)={0.665 - 0.00176*(temp_c - 27)} v(xdut.s2)={0.665 - 0.00176*(temp_c - 27)}
+.nodeset v(xdut.e2)={0.611 - 0.00196*(temp_c - 27)} v(xdut.nb)={0.465 - 0.00026*(temp_c - 27)}
+.nodeset v(xdut.tail)={0.236 - 0.0011*(temp_c - 27)} v(xdut.det)=0 v(xdut.outa)={vdd - 0.80}
+
+* Gear and a 20 ns step limit, because trapezoidal integration rings on the
+* held output currents
+.options method=gear maxord=2
+
+.control
+* on-state currents, the reference of every reading
+op
+print all > rails.txt
+let on0 = i(vout0)
+set on0 = "$&on0"
+let on1 = i(vout1)
+set on1 = "$&on1"
+let on2 = i(vout2)
+set on2 = "$&on2"
+let on3 = i(vout3)
+set on3 = "$&on3"
+
+* ramp from all nodes at 0 V, over twice the time allowed
+tran 20n 40u 0 20n uic
+let points = length(time)
+let index = vector(points)
+let worst = 0
+let below0 = i(vout0) lt (0.9 * $on0)
+let last0 = vecmax(below0 * (index + 1))
+let reached0 = time[points - 1]
+if last0 lt points
+  let reached0 = time[last0]
+end
+if reached0 gt worst
+  let worst = reached0
+end
+let below1 = i(vout1) lt (0.9 * $on1)
+let last1 = vecmax(below1 * (index + 1))
+let reached1 = time[points - 1]
+if last1 lt points
+  let reached1 = time[last1]
+end
+if reached1 gt worst
+  let worst = reached1
+end
+let below2 = i(vout2) lt (0.9 * $on2)
+let last2 = vecmax(below2 * (index + 1))
+let reached2 = time[points - 1]
+if last2 lt points
+  let reached2 = time[last2]
+end
+if reached2 gt worst
+  let worst = reached2
+end
+let below3 = i(vout3) lt (0.9 * $on3)
+let last3 = vecmax(below3 * (index + 1))
+let reached3 = time[points - 1]
+if last3 lt points
+  let reached3 = time[last3]
+end
+if reached3 gt worst
+  let worst = reached3
+end
+let startup_time_us = 1e6 * worst
+let window_us = 1e6 * time[points - 1]
+
+* a latched state would also hold 90 %, so the end of the window is
+* reported against the on-state currents too
+let end_error_pct = 0
+let error0 = abs(100 * i(vout0)[points - 1] / $on0 - 100)
+if error0 gt end_error_pct
+  let end_error_pct = error0
+end
+let error1 = abs(100 * i(vout1)[points - 1] / $on1 - 100)
+if error1 gt end_error_pct
+  let end_error_pct = error1
+end
+let error2 = abs(100 * i(vout2)[points - 1] / $on2 - 100)
+if error2 gt end_error_pct
+  let end_error_pct = error2
+end
+let error3 = abs(100 * i(vout3)[points - 1] / $on3 - 100)
+if error3 gt end_error_pct
+  let end_error_pct = error3
+end
+echo "startup_time_us = $&startup_time_us"
+echo "window_us = $&window_us"
+echo "end_error_pct = $&end_error_pct"
+.endc
+.end
