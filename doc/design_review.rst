@@ -43,9 +43,12 @@ A finding whose test belongs to a part not built yet names the row of
      - A zero-state transient bench from PG = PC = VDD. The ramp bench prints
        its window length when no output crosses 90 %. A second fault entry
        aims the same patch at ``startup_time``.
-     - Not built. Pending rows ``ptat_bias:spec:zero_state_escape``,
-       ``ptat_bias:spec:startup_time``, ``oshprim:fault:startup_removed`` and
-       ``oshprim:fault:startup_removed_ramp``.
+     - Built on the schematic. ``benches/zero_state.sp`` and
+       ``benches/startup.sp`` at all nine corner and temperature points and at
+       1.62 V and 1.98 V; the faults ``startup_removed`` (zero state reads
+       0.0001 to 0.05 %) and ``startup_removed_ramp`` (the ramp bench prints
+       its 40 us window) are caught at every point, aimed at the schematic
+       items. The rows after extraction wait for the layout.
    * - DR-3
      - The clean dVBE error is +1.2 to +1.4 % at equal emitter currents, so
        the 1:7 fault reads only 0.2 points past the 5 % limit.
@@ -53,21 +56,26 @@ A finding whose test belongs to a part not built yet names the row of
      - The hand analysis models VAR, ISE and NE. The error is centred with a
        2.4 % larger Q2-side source. The array gets its own 2 % row and a
        second fault entry.
-     - Array part built. The row ``pnp_array_dvbe`` and the fault
-       ``pnp_one_to_seven_array`` in signoff; ``tests/test_analysis.py``
-       holds the predicted 1:7 reading at least 1 point past the array's
-       limit. The core part is not built: pending rows
-       ``ptat_bias:spec:dvbe_error``, ``oshprim:fault:pnp_one_to_seven`` and
-       ``oshprim:analysis:hand_analysis``.
+     - Built. The row ``pnp_array_dvbe`` and the fault
+       ``pnp_one_to_seven_array`` hold the array. In the core the Q2-side
+       source is 7.68 um against 7.5 um (1.0242 in ngspice), and
+       ``dvbe_error`` reads 0.01 to 0.22 % on the schematic.
+       ``tests/test_analysis.py`` holds the hand prediction of the 1:7
+       fault at least 1 point past 5 % at every point (-6.28 to -6.50 %), and
+       the fault ``pnp_one_to_seven`` is caught on the schematic at 6.30 to
+       6.49 %.
    * - DR-4
      - At 1.62 V, -40 C, ss a fixed cascode gate has no window, and a PC
        generator fed from the core current rests at VDD when all is off.
      - serious
      - PC from a long diode-connected pfet_01v8_lvt fed from the tail bias,
        pulled down by the start-up path too.
-     - Not built. Pending rows ``ptat_bias:spec:line_sensitivity``,
-       ``ptat_bias:spec:zero_state_escape`` and
-       ``oshprim:analysis:hand_analysis``.
+     - Built on the schematic. PC comes from a 0.5 x 20 um diode fed a
+       quarter of a unit's current from NB, and the start-up device R pulls
+       PC down with S. The line and zero-state rows pass at ss, -40 C,
+       1.62 V, and ``oshprim/core_analysis.py`` reports every headroom
+       margin at 1.62 V for ss at -40 C and ff at 125 C, held non-negative
+       by ``tests/test_core_analysis.py``.
    * - DR-5
      - With 50 um2 units the true 3 sigma of output mismatch is 3.0 % at
        -40 C, and the first lock sampled only tt at 27 C.
@@ -79,19 +87,19 @@ A finding whose test belongs to a part not built yet names the row of
        ``mirror_output0_mismatch`` to ``mirror_output3_mismatch``
        hold the extracted mirror bank at every corner and temperature
        over 30 samples, and ``tests/test_signoff_benches.py`` compares the
-       sampled sigma with the Pelgrom figure at tt, 27 C. The rows of the
-       whole cell are not built: pending rows
-       ``ptat_bias:spec:output0_mismatch`` to
-       ``ptat_bias:spec:output3_mismatch``.
+       sampled sigma with the Pelgrom figure at tt, 27 C. In ptat_bias the
+       four rows are met on the schematic, worst -2.06 % at ss, -40 C, with
+       single units; the rows after extraction wait for the layout.
    * - DR-6
      - Several pF of MIM on PG make start-up miss 20 us at -40 C, ss.
      - serious
      - At most 1 pF of MIM on PG, further tiles on PC. The start-up device
        stays on to 40 % of the tail current and sinks at least 1.3 uA.
-     - Tile built: mim_tile is 499.9 fF, so two tiles on PG stay within
-       1 pF, and its extracted capacitance meets the kit's model within 3 %
-       (row ``mim_tile_capacitance``). The start-up row is not built:
-       pending row ``ptat_bias:spec:startup_time``.
+     - Built on the schematic. One mim_tile (0.5 pF) sits on PG, and a
+       mim_tile_2x2 on PC. ``startup_time`` is met at every point, worst
+       5.76 us at ss, -40 C and 6.32 us at 1.62 V, and the hand analysis
+       computes the start-up time from the whole capacitance on PG. The rows
+       after extraction wait for the layout.
    * - DR-7
      - A check that reads layouts finds none on a clean checkout, and in a
        fault's copy it reads the clean build.
@@ -127,27 +135,29 @@ a locked row of the specification, pending until its part exists.
      - Project rows on the extracted cell for each output near 1.0 uA at
        tt, 27 C, and for V(S2) - V(E2) against (kT/q) ln 8 at every corner
        and temperature.
-     - Not built. The rules are the locked rows ``output_current`` and
-       ``resistor_voltage_error``, pending as
-       ``ptat_bias:spec:output_current`` and
-       ``ptat_bias:spec:resistor_voltage_error``. The resistor itself is
-       held to its hand figure by the rows of section 3.
+     - Built on the schematic. R is sized for 1.00 uA in each source at tt,
+       27 C (eight units of 2.09 um). ``output_current`` reads 0.996 to
+       0.997 uA at the three corners and ``resistor_voltage_error`` at most
+       0.64 % (ff, -40 C). The resistor itself is held to its hand figure by
+       the rows of section 3. The rows after extraction wait for the
+       layout.
    * - SR-2
      - Self-start is only tested at 1.8 V. A start-up path that pulls PC
        only to 1.05 V starts the cell at 1.8 V and can stall at 1.62 V.
      - The zero-state and start-up benches also run at 1.62 V and 1.98 V
        over every corner and temperature, as project rows with the same
        limits.
-     - Not built. The rules are the locked rows ``startup_time_supply`` and
-       ``zero_state_escape_supply``, pending as
-       ``ptat_bias:spec:startup_time_supply`` and
-       ``ptat_bias:spec:zero_state_escape_supply``.
+     - Built on the schematic. Both rows are met at 1.62 V and 1.98 V at
+       every corner and temperature (start-up at most 6.32 us, zero state at
+       least 100.0 % of the on-state current). The rows after extraction
+       wait for the layout.
 
 3. Figures of the built parts
 =============================
 
 The table below compares the dVBE error of pnp_array from the hand analysis
-(``python -m oshprim.analysis``, which reads the kit's model card) with the
+(``python -m oshprim.analysis``, which takes the PNP model's parameters from
+an ngspice run of one kit unit) with the
 array's own bench in the signoff run of ``make test`` (report in
 ``build/signoff/ptat_bias/report.json``). The first review expected +1.2 to
 +1.4 % at equal emitter currents. Both the hand analysis and the bench give
@@ -205,26 +215,26 @@ with its low end at 0.7 V, at tt.
      - bench, flat
      - flat against hand
    * - -40 C
-     - 62.95 kOhm
-     - 63.32 kOhm (+0.58 %)
-     - 54.29 kOhm
-     - -13.8 %
+     - 61.47 kOhm
+     - 61.84 kOhm (+0.59 %)
+     - 53.03 kOhm
+     - -13.7 %
    * - 27 C
-     - 53.71 kOhm
-     - 54.07 kOhm (+0.68 %)
-     - 54.33 kOhm
+     - 52.45 kOhm
+     - 52.81 kOhm (+0.69 %)
+     - 53.07 kOhm
      - +1.2 %
    * - 125 C
-     - 42.16 kOhm
-     - 42.53 kOhm (+0.86 %)
-     - 54.07 kOhm
+     - 41.18 kOhm
+     - 41.54 kOhm (+0.88 %)
+     - 52.81 kOhm
      - +28.3 %
 
 The extracted netlist adds about 0.36 kOhm of strap and head wiring, which the
 hand figure leaves out. It is the whole of the error at each point, and it is
 the same at tt, ss and ff because no corner of the specification sets the
 kit's resistor or capacitor corner. Without the restoration the resistor
-reads 13.8 % low at -40 C and 28.3 % high at 125 C, which the row
+reads 13.7 % low at -40 C and 28.3 % high at 125 C, which the row
 ``resistor_array_resistance`` (2 %) catches.
 
 The second table gives the mismatch and capacitance figures.
@@ -239,8 +249,8 @@ The second table gives the mismatch and capacitance figures.
      - limit
    * - sigma of RA / RB - 1 of resistor_pair, 30 samples, tt, -40, 27 and
        125 C (stretch row ``resistor_pair_ratio_spread``)
-     - 1.73, 1.86, 2.09 %
-     - 1.44, 1.54, 1.73 %
+     - 1.75, 1.88, 2.12 %
+     - 1.45, 1.56, 1.75 %
      - none
    * - mim_tile capacitance at 1 MHz, every corner
      - 499.9 fF

@@ -10,13 +10,16 @@ The cells are listed below. Areas are the bounding boxes that `signoff run signo
 |---|---|---|---|
 | pnp_array | 3 x 3 units of sky130_fd_pr__pnp_05v5_W3p40L3p40 at the kit's 6.44 um step, Q1 in the centre and eight Q2 units around it, outer p+ guard ring | 470.46 | DRC, LVS, extraction and its own dVBE row pass |
 | guard_ring | closed p+ rings on VSS and n+ rings in n-well on VDD around any box, drawn by every primitive; checked as a diode-connected pfet_01v8_lvt in an n+ ring inside a p+ ring | 33.30 | DRC, LVS and the guard-ring check pass |
-| resistor_array | R of the core, eight sky130_fd_pr__res_xhigh_po_0p69 units (l = 2.14 um) in series by metal2 straps, pattern DAAAAAAAAD, dummies on VSS, p+ ring; 53.7 kOhm at tt, 27 C | 111.71 | DRC, LVS, extraction and its resistance row pass |
-| resistor_pair | two resistors of eight such units interleaved as DABABABABABABABABD, for the trimmed taps | 189.67 | DRC, LVS, extraction and its resistance rows pass |
+| resistor_array | R of the core, eight sky130_fd_pr__res_xhigh_po_0p69 units (l = 2.09 um) in series by metal2 straps, pattern DAAAAAAAAD, dummies on VSS, p+ ring; 52.45 kOhm at tt, 27 C | 111.03 | DRC, LVS, extraction and its resistance row pass |
+| resistor_pair | two resistors of eight such units interleaved as DABABABABABABABABD, for the trimmed taps | 188.54 | DRC, LVS, extraction and its resistance rows pass |
 | mim_tile | one 15.66 x 15.66 um sky130_fd_pr__cap_mim_m3_1 tile, 499.9 fF, bottom plate on metal3 and top plate on metal4, abutting on all four sides | 300.29 | DRC, LVS, extraction and its capacitance row pass |
 | mim_tile_2x2 | four mim_tile abutted, 2.0 pF | 1201.2 | DRC, LVS, extraction and its capacitance row pass |
 | mirror | PMOS bank of ptat_bias, four cascoded outputs and a diode-connected input of sky130_fd_pr__pfet_01v8_lvt, 7.5 x 20 um units under 7.5 x 1 um cascodes, pattern DABICED, dummies on VDD, n+ ring | 1923.1 | DRC, LVS, extraction and its mismatch and error rows pass |
 | mirror_nmos | NMOS side of the amplifier, the input pair in common centroid with the tail, the tail's diode, the start-up detector and the start-up device, sky130_fd_pr__nfet_01v8_lvt units of 5 x 5 um, pattern DKNABTBANSD, p+ ring | 1120.3 | DRC, LVS, extraction and its start-up rows pass |
-| ptat_bias | amplifier-assisted dVBE core and four cascoded outputs | | not built |
+| ptat_bias_pmos | PMOS bank of ptat_bias: the two core sources, the tail copy and the four outputs, 7.5 x 20 um pfet_01v8_lvt units under 7.5 x 1 um cascodes, the Q2-side source 7.68 um wide, pattern DCAETFBGD, n+ ring | 2605.3 | DRC, LVS and extraction pass; measured inside ptat_bias |
+| ptat_bias_load | OTA load pair (2 x 20 um), the cascode-bias diode (0.5 x 20 um) and the detector pull-up (0.42 x 20 um), pattern DLPUMD, n+ ring | 630.21 | DRC, LVS and extraction pass; measured inside ptat_bias |
+| ptat_bias_nmos | OTA pair (four units a side) in common centroid with the tail and its diode, the detector, the start-up devices on PG and PC and the cascode-bias sink, 5 x 5 um nfet_01v8_lvt units, pattern DPKNABABTBABANSRD, p+ ring | 1696.1 | DRC, LVS and extraction pass; measured inside ptat_bias |
+| ptat_bias | amplifier-assisted dVBE core with self-start and four cascoded 1.0 uA outputs, assembled from the cells above (section 1.6) | | schematic only: every row of the specification is met on it; the layout is not drawn |
 
 ### 1.1 Ports
 
@@ -29,6 +32,10 @@ The passive cells have the ports below. A resistor runs from its port 0 to its p
 | mim_tile, mim_tile_2x2 | TOP (metal4) BOT (metal3) |
 | mirror | VDD OUT0 OUT1 OUT2 OUT3 PC PG |
 | mirror_nmos | VSS DET INA INB NB OUTA OUTB PG TAIL |
+| ptat_bias_pmos | VDD E1 IOUT0 IOUT1 IOUT2 IOUT3 NB PC PG S2 |
+| ptat_bias_load | VDD DET NB OUTA PC PG |
+| ptat_bias_nmos | VSS DET E1 NB OUTA PC PG S2 TAIL |
+| ptat_bias | VDD VSS IOUT0 IOUT1 IOUT2 IOUT3 (iout0 to iout3 of the specification) |
 
 ### 1.2 Generator parameters
 
@@ -37,7 +44,7 @@ The generators refuse a parameter outside the ranges below with a message that n
 | generator | parameter | default | range |
 |---|---|---|---|
 | resistor_array | width | 0.69 um | 0.69 um only (sky130_fd_pr__res_xhigh_po_0p69) |
-| resistor_array | length | 2.14 um | 0.51 to 20 um on a 0.01 um grid |
+| resistor_array | length | 2.09 um | 0.51 to 20 um on a 0.01 um grid |
 | resistor_array | pattern | DAAAAAAAAD | D at both ends and nowhere else, resistors A, B, C, E, F in order |
 | mim_tile | width, length | 15.66 um | 2 to 30 um on a 0.005 um grid |
 | mim_tile | columns, rows | 1 | 1 to 8 |
@@ -51,10 +58,13 @@ The generators refuse a parameter outside the ranges below with a message that n
 | mirror | widths | none | the finger width of single devices, in the same range |
 | mirror | nets | the bank's | gate, drain, source and cascode gate of every device; PMOS sources on VDD |
 | mirror | centroid | none | groups of devices that must share one centroid |
+| mirror | unmatched | none | PMOS devices whose source may be a net other than VDD; none of them in a centroid group |
+| ptat_bias | pc_tiles | 1 | mim_tile_2x2 from PC to VDD, 0 to 4 |
+| ptat_bias | pg_tiles | 1 | mim_tile from PG to VDD, 0 to 2 (at most 1 pF) |
 
 ### 1.3 Temperature of the xhigh_po body
 
-ngspice applies no temperature coefficient to the body of res_xhigh_po, so the resistor is flat over temperature in every plain simulation (google/skywater-pdk issue 169). `python -m oshprim.bench DECK` runs a deck as a signoff command bench and restores it. It copies `$SIGNOFF_NETLIST`, points each xhigh_po instance at a wrapper of the kit device whose body length is scaled by 1 + tc1 (T - 25) + tc2 (T - 25)^2 at `$SIGNOFF_TEMP`, with tc1, tc2 and tnom read from the kit's resistor models in `$SIGNOFF_HEADER`, and runs the deck on that copy. `--flat` also runs the netlist unchanged and prints its figures with the suffix `_flat`, and `--compare CELL` adds the hand figures of `oshprim/passives.py`. Every bench of ptat_bias is meant to run through it.
+ngspice applies no temperature coefficient to the body of res_xhigh_po, so the resistor is flat over temperature in every plain simulation (google/skywater-pdk issue 169). `python -m oshprim.bench DECK` runs a deck as a signoff command bench and restores it. It copies `$SIGNOFF_NETLIST`, points each xhigh_po instance at a wrapper of the kit device whose body length is scaled by 1 + tc1 (T - 25) + tc2 (T - 25)^2 at `$SIGNOFF_TEMP`, with tc1, tc2 and tnom read from the kit's resistor models in `$SIGNOFF_HEADER`, and runs the deck on that copy. `--flat` also runs the netlist unchanged and prints its figures with the suffix `_flat`, and `--compare CELL` adds the hand figures of `oshprim/passives.py`. Every bench of ptat_bias runs through it.
 
 ### 1.4 Extraction of the MIM tile
 
@@ -66,9 +76,42 @@ Each mirror unit is a kit device placed through Magic's generator and turned a q
 
 The unit of the bank was sized from gm/ID tables of one kit device (`oshprim/mos.py`, study in `studies/mirror_sizing/`). A 7.5 x 20 um pfet_01v8_lvt runs at gm/ID = 6.06 /V and VSG = 0.817 V at tt, 27 C and 1.0 uA, and its first-order Pelgrom 3 sigma of one output against the mean of four is 2.04 % at the worst point (ss, -40 C, 0.66 uA). Two such devices in series would halve that, at twice the area and 0.14 V more of VSG. The single unit was kept, because the sampled spread below leaves the rows with over a third of the limit to spare.
 
-The bench `benches/mirror.sp` feeds the input with the current that R of the core gives at each temperature with the kit's R(T) (0.664, 1.001 and 1.692 uA at -40, 27 and 125 C, `oshprim.passives.core_current`). It holds the cascode gate 0.1 V under PG, which keeps both input devices saturated at every corner, and holds the outputs at the input's drain voltage, or at 0.6 V for the stretch rows. The kit's VTH spread does not move VSG one for one. Over 300 samples of one unit at tt, 27 C the sigma of VSG is 0.71 to 0.78 of the first-order Pelgrom figure between 0.66 and 1.7 uA (`studies/mirror_sizing/spread.md`), so the sampled output spread is smaller by the same factor. `tests/test_signoff_benches.py` holds the ratio of the bank's sampled sigma to the first-order figure between 0.5 and 1.3 at tt, 27 C.
+The bench `benches/mirror.sp` feeds the input with the current of one core source at each temperature, (kT/q) ln 8 over R with the kit's R(T), divided by the 1.0242 by which the Q2-side source exceeds it (0.664, 1.001 and 1.692 uA at -40, 27 and 125 C, `oshprim.analysis.q1_current`). It holds the cascode gate 0.1 V under PG, which keeps both input devices saturated at every corner, and holds the outputs at the input's drain voltage, or at 0.6 V for the stretch rows. The kit's VTH spread does not move VSG one for one. Over 300 samples of one unit at tt, 27 C the sigma of VSG is 0.71 to 0.78 of the first-order Pelgrom figure between 0.66 and 1.7 uA (`studies/mirror_sizing/spread.md`), so the sampled output spread is smaller by the same factor. `tests/test_signoff_benches.py` holds the ratio of the bank's sampled sigma to the first-order figure between 0.5 and 1.3 at tt, 27 C.
 
 The bench `benches/mirror_nmos.sp` feeds the tail's diode with the same current and sets both inputs at VEB of one PNP unit. It reads the start-up device's current into PG at 1.0 V with its gate at 0 V and at VDD, the tail current against half of the diode's current, and the pair's input offset from its current imbalance and a 1 mV step.
+
+### 1.6 The PTAT core
+
+Two matched PMOS sources feed Q1 (one PNP unit, node E1) and the top of R (node S2), under which the eight Q2 units sit (node E2). The OTA compares S2 with E1 and drives the gate line PG of every PMOS source, so that the current of each source is (kT/q) ln 8 over R. Its pair takes S2 on the side of the load's diode and E1 on the side that drives PG, because a rise of current lifts S2 more than E1. The tail is a copy of half a unit's current, fed from the tail copy T of the PMOS bank into the diode N on NB, so nothing outside the cell biases it. Each side of the pair has four 5 x 5 um units, so that its VGS leaves the tail saturated at 125 C and 1.62 V, where the inputs fall to 0.50 V (`python -m oshprim.core_analysis`, doc/hand_analysis.md, gives 23 mV of margin at ss, 125 C, where the same analysis with two units a side gave -4 mV). The Q2-side source is 7.68 um wide against 7.5 um, which gives it 2.42 % more current (1.0242 at tt, 27 C in ngspice) and centres the dVBE error of the kit's PNP model. R is sized for 1.00 uA in each source at tt, 27 C.
+
+The cascode gate PC is made by a 0.5 x 20 um diode-connected pfet_01v8_lvt from VDD, fed about a quarter of a unit's current by the sink P on NB. Its VSG tracks that of the units over supply, corner and temperature, so both the source and the cascode of every unit stay saturated from ss, -40 C to ff, 125 C at 1.62 V.
+
+The start-up devices S (on PG) and R (on PC) are switched by the detector node DET. The NMOS K, a quarter of a unit's current on NB, pulls DET down once the core conducts. The pull-up U runs from PC to DET with its gate on NB. In the all-off state PC rests at VDD and NB at 0 V, so U holds DET at VDD and both start-up devices conduct. In the on state NB lies above PC less VTH of U, so U is off and K holds DET at VSS. One mim_tile (0.5 pF) from VDD to DET lifts DET during the supply ramp. A pull-up from VDD with its gate on VSS does not serve. Twelve 0.42 x 20 um devices in series still carry 185 nA at ff, -40 C, 1.98 V, more than K sinks there, and a chain of diodes leaves DET too low to switch the start-up on in the all-off state at ss, -40 C, 1.62 V (`studies/detector_pullup/report.md`).
+
+The units were not stacked in series. The mismatch rows pass on the schematic with the single 7.5 x 20 um unit, worst -2.06 % against 3 % at ss, -40 C in the signoff run of `make test`, and a 30-sample estimate scatters by about 13 %, so a draw on other seeds is expected well under 3 % too. Two devices in series would almost double the PMOS bank (2605 um2 now), double the gate capacitance on PG and with it the start-up time, and raise the units' VSG by 0.14 V (`studies/mirror_sizing/report.md`), which takes that much off the OTA's output room above the tail node (369 mV at ss, -40 C, 1.62 V in `doc/hand_analysis.md`).
+
+| net | node |
+|---|---|
+| E1 | emitter of Q1, the OTA input that drives PG |
+| E2 | emitters of the eight Q2 units, the bottom of R |
+| S2 | top of R, the OTA input on the load's diode side |
+| PG | gate line of every PMOS source, the OTA output |
+| PC | cascode gate line |
+| NB | tail bias line, read by the detector |
+
+The benches of `benches/` run through `python -m oshprim.bench` (section 1.3), which also passes the temperature to the node sets. The node sets follow the supply and temperature, so that an operating point does not land in the state with PG near VSS. With `--rails` a run fails when any node of the cell that the deck writes with `print all > rails*.txt` lies outside the supply, so a false operating point is never a figure. Every transient uses Gear integration with a 20 ns step limit, and the decks whose figures differ by parts in 1e4 (dvbe, line, supply, mismatch, psrr, compliance and stability) set their own tighter tolerances.
+
+| bench | method | prints |
+|---|---|---|
+| startup | on-state operating point, then VDD ramped from 0 V in 10 us with every node at 0 V, over a 40 us window | startup_time_us, the window's length when an output never holds 90 % |
+| zero_state | on-state operating point, then 20 us at full supply from PG and PC at VDD and NB at 0 V | zero_state_output_pct, the least output against its on-state current |
+| dvbe | operating point | dvbe_error_pct, resistor_voltage_error_pct, and the node voltages |
+| line | operating points at 1.62, 1.98 and 1.8 V | line_sensitivity_pct_per_v of the worst output |
+| supply | operating point | supply_current_ua, and output_current_ua once for each output |
+| mismatch | operating point of one sample | output0_deviation_pct to output3_deviation_pct, output0_current_ua |
+| psrr | AC on VDD at 1 MHz | psrr_1mhz_db of the worst output |
+| compliance | DC sweep of the four outputs together from 0.6 V | compliance_v |
+| stability | a 2 nA step into PG at 5 us, over 60 us | pg_step_overshoot_pct, pg_step_change_pct |
 
 ## 2. Set-up and use
 
@@ -98,10 +141,12 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 | folder | holds |
 |---|---|
-| `oshprim/templates/` | jinja2 SPICE templates, one per primitive |
+| `oshprim/templates/` | jinja2 SPICE templates, one per primitive and one for ptat_bias |
 | `oshprim/layout/` | the Magic Tcl writers, one per primitive |
 | `oshprim/checks/` | the guard-ring check |
-| `oshprim/analysis.py` | the hand analysis |
+| `oshprim/analysis.py` | the hand analysis of the PNP array, the centring and the R sizing |
+| `oshprim/core_analysis.py` | the hand analysis of the core: operating point, headroom, loop, start-up and supply |
+| `oshprim/cards.py` | the reader of the kit's SPICE cards, for the xhigh_po temperature coefficients |
 | `oshprim/mos.py` | gm/ID tables of single kit MOS devices and the kit's Pelgrom coefficients |
 | `studies/` | scripts and short reports of studies outside CI |
 | `benches/` | ngspice decks that `signoff` runs |
