@@ -384,6 +384,20 @@ def scaled(model, temp, without=()):
     return found
 
 
+BISECTIONS = 60    # halvings of a bracket, 1e-18 of its width
+
+
+def _bisect(excess, low, high):
+    """The root of a rising excess between low and high."""
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if excess(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 def _junction(saturation, voltage, thermal):
     if voltage >= -3 * thermal:
         return saturation * (math.exp(voltage / thermal) - 1)
@@ -429,13 +443,7 @@ def _inner_vbe(unit, current, vbc):
 
     if not excess(low) < 0 < excess(high):
         raise ModelError(f"no emitter voltage between {low} and {high:.3g} V carries {current:g} A")
-    while high - low > 1e-13:
-        middle = (low + high) / 2
-        if excess(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return _bisect(excess, low, high)
 
 
 def emitter_voltage(unit, current):
@@ -608,13 +616,7 @@ def unit_length(resistance, temp, current, corner="tt", library=None):
 
     if not excess(low) <= 0 <= excess(high):
         raise ModelError(f"no unit length from {low:g} to {high:g} um gives {resistance:.6g} ohm")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if excess(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return _bisect(excess, low, high)
 
 
 def loop_current(model, temp, length, ratio=MIRROR_RATIO, library=None):

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from cases import signoff_sim
 from oshprim import analysis, cards, spice
 from oshprim.analysis import ModelError
 from oshprim.layout import pnp_array, resistor_array
@@ -119,19 +120,10 @@ def test_hand_figure_matches_signoff_bench():
     if not schematic.exists():
         schematic.parent.mkdir(parents=True, exist_ok=True)
         schematic.write_text(pnp_array.render())
-    command = ["signoff", "sim", "signoff/ptat_bias.toml", "pnp_array_dvbe", "--corner", "tt", "--schematic",
-               "--samples", "0"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    printed = {}
-    for line in done.stdout.splitlines():
-        if match := re.match(r"pnp_array_dvbe tt\b([^:]*):.*\bdvbe_error_pct=([-+.\deE]+)", line):
-            temp = re.search(r"temp=(\S+)", match[1])
-            printed[float(temp[1]) if temp else 27.0] = float(match[2])
-    assert 27.0 in printed, log
-    for temp, figure in printed.items():
-        assert _hand("tt", temp).abs_error_pct == pytest.approx(figure, abs=TOLERANCE_POINTS), (temp, log)
+    printed = signoff_sim.at_supply(signoff_sim.run(["pnp_array_dvbe"], schematic=True)["pnp_array_dvbe"])
+    assert 27.0 in printed, printed
+    for temp, figures in printed.items():
+        assert _hand("tt", temp).abs_error_pct == pytest.approx(figures["dvbe_error_pct"], abs=TOLERANCE_POINTS), temp
 
 
 @pytest.mark.parametrize("corner", analysis.CORNERS)
@@ -200,17 +192,8 @@ def core_bench():
         command = [sys.executable, "-m", "oshprim.views", "--out", "build", *CORE_CELLS]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
-    command = ["signoff", "sim", "signoff/ptat_bias.toml", "dvbe", "--schematic", "--corner", "tt"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    printed = {}
-    for line in done.stdout.splitlines():
-        if match := re.match(r"dvbe tt temp=(\S+):\s*(.*)$", line):
-            pairs = [pair.split("=") for pair in match[2].split(", ")]
-            assert all(len(pair) == 2 for pair in pairs), line
-            printed[float(match[1])] = {name: float(value) for name, value in pairs}
-    assert 27.0 in printed, log
+    printed = signoff_sim.at_supply(signoff_sim.run(["dvbe"], schematic=True)["dvbe"])
+    assert 27.0 in printed, printed
     return printed
 
 

@@ -4,20 +4,18 @@
 
 import dataclasses
 import math
-import re
 import shutil
-import subprocess
 import types
 from pathlib import Path
 
 import pytest
 
+from cases import signoff_sim
 from oshprim import core_analysis as core
 from oshprim import views
 from oshprim.core_analysis import CoreError, Crossing, Startup
 
 ROOT      = Path(__file__).resolve().parents[1]
-CONFIG    = "signoff/ptat_bias.toml"
 SPICE     = ROOT / "build" / "spice"
 LOOP_DECK = ROOT / "tests" / "cases" / "loop_gain.sp"
 
@@ -55,8 +53,6 @@ STARTUP_TOLERANCE = 0.1
 # the supply current takes the OTA's offset as the output current does
 SUPPLY_TOLERANCE = 0.01
 
-_LINE = re.compile(r"^(\w+) tt temp=([-+\d.]+)( vdd=\S+)?: (.*)$")
-
 
 # ============================================================================
 # Fixtures
@@ -85,23 +81,12 @@ def benches(tmp_path_factory):
     _views()
     assert shutil.which("signoff"), "signoff is not on PATH"
     folder = tmp_path_factory.mktemp("signoff")
-    command = ["signoff", "sim", CONFIG, "dvbe", "supply", "startup", "--schematic", "--corner", "tt",
-               "--at", "temp=27", "--out", str(folder), "-j", "1"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-
-    found = {}
-    for line in done.stdout.splitlines():
-        match = _LINE.match(line)
-        if not match or match[3] or float(match[2]) != 27:
-            continue
-        for item in match[4].split(", "):
-            name, _, value = item.partition("=")
-            found[f"{match[1]}.{name}"] = float(value)
+    printed = signoff_sim.run(["dvbe", "supply", "startup"], schematic=True, temps=[27], folder=folder)
+    found = {f"{bench}.{name}": value for bench, points in printed.items()
+             for name, value in points[(27.0, None)].items()}
     for name in ("dvbe.output0_ua", "dvbe.resistor_voltage_signed_pct", "supply.supply_current_ua",
                  "startup.startup_time_us"):
-        assert name in found, log
+        assert name in found, printed
     return found
 
 

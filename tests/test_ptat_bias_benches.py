@@ -3,27 +3,22 @@
 # ============================================================================
 
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from cases import kit_header
+from cases import kit_header, signoff_sim
 from oshprim import analysis, bench, mos, views
 from oshprim.layout import mirror
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases"
 BENCHES = ROOT / "benches"
-CONFIG  = "signoff/ptat_bias.toml"
 CELLS   = ("ptat_bias", "ptat_bias_pmos", "ptat_bias_load", "ptat_bias_nmos", "pnp_array", "resistor_array",
            "mim_tile", "mim_tile_2x2")
 
 SUPPLY  = 1.8                   # V, the nominal corner
 TOY_UA  = (1.0, 1.1, 0.9, 1.2)  # output currents of the toys at 1.8 V
-
-_LINE = re.compile(r"^(\w+) tt temp=27\.0( mismatch)?: (.*)$")
 
 
 # ============================================================================
@@ -43,34 +38,18 @@ def run_bench(name, netlist, folder, temp=27, repeated=()):
     return bench.run(deck, header, netlist, folder / name, repeated, rails=True)
 
 
-def signoff_sim(benches, folder, samples=0):
+def schematic_sim(benches, folder, samples=0):
     """Figures that signoff sim prints at tt and 27 C on the schematic, and the
     folder of each bench's run, which holds its header and restored netlist."""
     for cell in CELLS:
         if not (ROOT / "build" / "spice" / f"{cell}.spice").is_file():
             views.build(cell, ROOT / "build")
-    command = ["signoff", "sim", CONFIG, *benches, "--schematic", "--corner", "tt", "--at", "temp=27",
-               "--samples", str(samples), "--out", str(folder), "-j", "1"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    assert "Schematic of ptat_bias" in log, log
-
-    # the nominal line, or the line over samples when samples are asked for
+    printed = signoff_sim.run(benches, schematic=True, temps=[27], samples=samples, folder=folder)
     found = {}
-    for line in done.stdout.splitlines():
-        match = _LINE.match(line)
-        if not match or bool(match[2]) != (samples > 0):
-            continue
-        figures = {}
-        for item in match[3].split(", "):
-            name, _, value = item.partition("=")
-            sigma = re.search(r"\(sigma ([-+.\deE]+)\)", value)
-            figures[name] = float(sigma[1]) if sigma else float(value)
-        runs = sorted((folder / "spec" / match[1]).glob("tt*"))
+    for name, points in printed.items():
+        runs = sorted((folder / "spec" / name).glob("tt*"))
         assert len(runs) == max(samples, 1), runs
-        found[match[1]] = (figures, runs[0])
-    assert sorted(found) == sorted(benches), log
+        found[name] = (points[(27.0, None)], runs[0])
     return found
 
 
@@ -83,7 +62,7 @@ def second_run(run, deck, folder, **params):
 
 @pytest.fixture(scope="module")
 def schematic_runs(tmp_path_factory):
-    return signoff_sim(["line", "psrr", "compliance"], tmp_path_factory.mktemp("signoff"))
+    return schematic_sim(["line", "psrr", "compliance"], tmp_path_factory.mktemp("signoff"))
 
 
 # ============================================================================
@@ -294,7 +273,7 @@ def test_compliance_meets_separate_operating_points(schematic_runs, tmp_path):
 
 
 def test_output_mismatch_meets_the_pelgrom_estimate(tmp_path):
-    figures = signoff_sim(["mismatch"], tmp_path, samples=30)["mismatch"][0]
+    figures = schematic_sim(["mismatch"], tmp_path, samples=30)["mismatch"][0]
     unit = mirror.check(mirror.CELLS["ptat_bias_pmos"])
     point = mos.operating_point("p", unit["width"], unit["length"], analysis.q1_current(27), "tt", 27, vds=0.35)
     hand = mos.sigma_current_pct(point, mos.sigma_vt("p", unit["width"], unit["length"])) * math.sqrt(3 / 4)

@@ -3,20 +3,16 @@
 # ============================================================================
 
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from cases import signoff_sim
 from oshprim import analysis, mos, passives, views
 from oshprim.analysis import ARRAY_UNITS, thermal_voltage
 from oshprim.layout import mim_tile, mirror, resistor_array
 
-ROOT    = Path(__file__).resolve().parents[1]
-CONFIG  = "signoff/ptat_bias.toml"
-
-_LINE = re.compile(r"^(\w+) (\w+)( temp=(\S+))?( mismatch)?: (.*)$")
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def simulate(bench, temps=None, samples=0):
@@ -24,29 +20,7 @@ def simulate(bench, temps=None, samples=0):
     cell = {"resistor_pair_mismatch": "resistor_pair"}.get(bench, bench)
     if not (ROOT / "build" / "gds" / f"{cell}.gds").is_file():
         views.build(cell, ROOT / "build")
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", str(samples)]
-    if temps:
-        command += ["--at", "temp=" + ",".join(str(temp) for temp in temps)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log
-    assert "Extracted netlists" in log, log
-
-    # figures over samples when samples are asked for, else the nominal run's
-    found = {}
-    for line in done.stdout.splitlines():
-        match = _LINE.match(line)
-        if not match or match[1] != bench or bool(match[5]) != (samples > 0):
-            continue
-        temp = float(match[4]) if match[4] else 27.0
-        figures = {}
-        for item in match[6].split(", "):
-            name, _, value = item.partition("=")
-            sigma = re.search(r"\(sigma ([-+.\deE]+)\)", value)
-            figures[name] = float(sigma[1]) if sigma else float(value)
-        found[temp] = figures
-    assert found, log
-    return found
+    return signoff_sim.at_supply(signoff_sim.run([bench], temps=temps, samples=samples)[bench])
 
 
 def _hand(temp, restored=True):
