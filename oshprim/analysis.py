@@ -9,11 +9,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from oshprim import mos, spice
-
-# The xhigh_po hand figures and the bench runner import the card reader from
-# here, so its names are passed on unchanged.
-from oshprim.cards import (ModelError, Scope, default_library, evaluate, read_cards, read_library,
-                           split_assignments)
+from oshprim.cards import ModelError, default_library
 
 # ----------------------------------------------------------------------------
 # Kit, array and limits

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from oshprim import spice
-from oshprim.analysis import ModelError, read_cards
+from oshprim.cards import ModelError, read_cards
 from oshprim.passives import XHIGH_PO, xhigh_po_models
 
 # ----------------------------------------------------------------------------

@@ -247,6 +247,15 @@ def test_every_check_passes_at_the_typical_point(typical):
     assert all(item.passed for item in core.checks(_analysis(typical)))
 
 
+# the two corners of the plan at 1.62 V, and ss at 125 C, where the OTA
+# input has the least room of all eighteen points of doc/hand_analysis.md
+@pytest.mark.parametrize("corner, temp", [*core.HEADROOM_POINTS, ("ss", 125.0)])
+def test_every_path_has_headroom_at_the_low_supply(schematic, corner, temp):
+    bias = core.operating_point(corner, temp, core.VDD_LOW, schematic)
+    short = [(margin.path, margin.margin) for margin in core.margins(bias) if not core.margin_passes(margin.margin)]
+    assert not short, short
+
+
 @pytest.mark.parametrize("low, high", [(("ff", 125.0, core.VDD), ("ss", -40.0, core.VDD_LOW)),
                                        (("ss", -40.0, core.VDD_LOW), ("ff", 125.0, core.VDD))])
 def test_phase_margin_check_takes_the_least_in_both_orders(typical, low, high):

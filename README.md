@@ -90,6 +90,8 @@ The start-up devices S (on PG) and R (on PC) are switched by the detector node D
 
 The units were not stacked in series. The mismatch rows pass on the schematic with the single 7.5 x 20 um unit, worst -2.06 % against 3 % at ss, -40 C in the signoff run of `make test`, and a 30-sample estimate scatters by about 13 %, so a draw on other seeds is expected well under 3 % too. Two devices in series would almost double the PMOS bank (2605 um2 now), double the gate capacitance on PG and with it the start-up time, and raise the units' VSG by 0.14 V (`studies/mirror_sizing/report.md`), which takes that much off the OTA's output room above the tail node (369 mV at ss, -40 C, 1.62 V in `doc/hand_analysis.md`).
 
+The inner nets below keep their names, so that the benches probe them now and the layout labels them later.
+
 | net | node |
 |---|---|
 | E1 | emitter of Q1, the OTA input that drives PG |
@@ -99,12 +101,12 @@ The units were not stacked in series. The mismatch rows pass on the schematic wi
 | PC | cascode gate line |
 | NB | tail bias line, read by the detector |
 
-The benches of `benches/` run through `python -m oshprim.bench` (section 1.3), which also passes the temperature to the node sets. The node sets follow the supply and temperature, so that an operating point does not land in the state with PG near VSS. With `--rails` a run fails when any node of the cell that the deck writes with `print all > rails*.txt` lies outside the supply, so a false operating point is never a figure. Every transient uses Gear integration with a 20 ns step limit, and the decks whose figures differ by parts in 1e4 (dvbe, line, supply, mismatch, psrr, compliance and stability) set their own tighter tolerances.
+The benches of `benches/` run through `python -m oshprim.bench` (section 1.3), which also passes the temperature to the node sets. The node sets follow the supply and temperature, so that an operating point does not land in the state with PG near VSS. With `--rails` a run fails when any node of the cell that the deck writes with `print all > rails*.txt` lies outside the supply, so a false operating point is never a figure. Every transient uses Gear integration with a 20 ns step limit, and the decks whose figures differ by parts in 1e4 (dvbe, line, supply, mismatch, psrr, compliance and stability) set their own tighter tolerances. The benches are listed below.
 
 | bench | method | prints |
 |---|---|---|
-| startup | on-state operating point, then VDD ramped from 0 V in 10 us with every node at 0 V, over a 40 us window | startup_time_us, the window's length when an output never holds 90 % |
-| zero_state | on-state operating point, then 20 us at full supply from PG and PC at VDD and NB at 0 V | zero_state_output_pct, the least output against its on-state current |
+| startup | on-state operating point, then VDD ramped from 0 V in 10 us with every node at 0 V, over a 40 us window | startup_time_us, the window's length when an output never holds 90 %; end_error_pct, the largest output error at the end |
+| zero_state | on-state operating point, then 20 us at full supply from PG and PC at VDD and NB at 0 V | zero_state_output_pct, the least output against its on-state current; end_error_pct |
 | dvbe | operating point | dvbe_error_pct, resistor_voltage_error_pct, and the node voltages |
 | line | operating points at 1.62, 1.98 and 1.8 V | line_sensitivity_pct_per_v of the worst output |
 | supply | operating point | supply_current_ua, and output_current_ua once for each output |
