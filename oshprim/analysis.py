@@ -8,8 +8,8 @@ import tempfile
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from oshprim import mos, spice
-from oshprim.cards import ModelError, default_library
+from oshprim import mos, numbers, spice
+from oshprim.cards import ModelError
 
 # ----------------------------------------------------------------------------
 # Kit, array and limits
@@ -57,15 +57,7 @@ def thermal_voltage(temp):
 
 
 def _finite(value, what):
-    if isinstance(value, bool):
-        raise ModelError(f"{what} {value!r} is not a number")
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ModelError(f"{what} {value!r} is not a number") from None
-    if not math.isfinite(number):
-        raise ModelError(f"{what} is {number}")
-    return number
+    return numbers.finite(value, what, ModelError)
 
 
 def _positive(value, what):

@@ -11,7 +11,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from oshprim import analysis, bench, mos, passives
+from oshprim import analysis, bench, mos, numbers, passives
 from oshprim.layout import mim_tile, mirror, ptat_bias, resistor_array
 
 # ----------------------------------------------------------------------------
@@ -80,13 +80,7 @@ class CoreError(Exception):
 
 def _number(value, what):
     """value as a float; infinity passes, for a start-up that never ends."""
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise CoreError(f"{what} {value!r} is not a number") from None
-    if math.isnan(number):
-        raise CoreError(f"{what} is not a number")
-    return number
+    return numbers.finite(value, what, CoreError, infinite=True)
 
 
 def _corner(corner):

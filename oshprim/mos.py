@@ -10,7 +10,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from oshprim import spice
+from oshprim import numbers, spice
 
 DEVICES = {"p": "sky130_fd_pr__pfet_01v8_lvt", "n": "sky130_fd_pr__nfet_01v8_lvt"}
 CORNERS = ("tt", "ss", "ff")
@@ -61,13 +61,7 @@ def device_name(kind):
 
 
 def _number(value, what):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise MosError(f"{what} {value!r} is not a number") from None
-    if not math.isfinite(number):
-        raise MosError(f"{what} is {number}")
-    return number
+    return numbers.finite(value, what, MosError)
 
 
 def _count(value, what):

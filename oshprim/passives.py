@@ -8,7 +8,7 @@ import os
 import re
 from dataclasses import dataclass
 
-from oshprim.cards import ModelError, Scope, evaluate, read_cards, read_library, split_assignments
+from oshprim.cards import ModelError, Scope, evaluate, read_library, split_assignments
 
 XHIGH_PO = "sky130_fd_pr__res_xhigh_po"
 

@@ -18,7 +18,7 @@ from oshprim.analysis import ModelError
 from oshprim.layout import pnp_array, resistor_array
 
 ROOT = Path(__file__).resolve().parents[1]
-KIT  = analysis.default_library()
+KIT  = cards.default_library()
 
 # At default tolerances ngspice's .op lands up to 0.004 points from the fully
 # converged figure at the nine points, while the smallest term that matters

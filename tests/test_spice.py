@@ -46,3 +46,4 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SimulationError, match="not on PATH"):
         spice.ngspice(GOOD, tmp_path)
+

@@ -8,7 +8,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from oshprim import mos, rules, spice
+from oshprim import mos, numbers, rules, spice
 from oshprim.layout import guard_ring, magic
 from oshprim.layout.magic import Rect, paint, label
 
@@ -192,16 +192,12 @@ RING_GAP    = 0.45     # the implants reach 0.13 um past Magic's outline of an N
 # ----------------------------------------------------------------------------
 # Parameter check
 # ----------------------------------------------------------------------------
-def _is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
-
-
 def _on_grid(value):
     return abs(round(value / GRID) * GRID - value) < 1e-9
 
 
 def _check_size(what, value, low, high):
-    if not _is_number(value):
+    if not numbers.is_number(value):
         raise ValueError(f"mirror: {what} must be a number of um, not {value!r}")
     if value < low - 1e-9:
         raise ValueError(f"mirror: {what} {value} um is below the kit's model limit of {low} um")

@@ -5,7 +5,7 @@
 import re
 from dataclasses import dataclass
 
-from oshprim import rules, spice
+from oshprim import numbers, rules, spice
 from oshprim.layout import guard_ring, magic
 from oshprim.layout.magic import Rect, paint, label
 
@@ -67,10 +67,6 @@ TRACK_PITCH = 0.40     # 0.14 um of m2.2 between tracks
 # ----------------------------------------------------------------------------
 # Parameter check
 # ----------------------------------------------------------------------------
-def _is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
-
-
 def check(params=None):
     merged = {**DEFAULTS, **(params or {})}
     unknown = set(merged) - set(DEFAULTS)
@@ -78,11 +74,11 @@ def check(params=None):
         raise ValueError(f"resistor_array: unknown parameters {sorted(unknown)}")
 
     width = merged["width"]
-    if not _is_number(width) or abs(width - WIDTH) > 1e-9:
+    if not numbers.is_number(width) or abs(width - WIDTH) > 1e-9:
         raise ValueError(f"resistor_array: width must be {WIDTH} um ({DEVICE}), not {width!r}")
 
     length = merged["length"]
-    if not _is_number(length):
+    if not numbers.is_number(length):
         raise ValueError(f"resistor_array: length must be a number of um, not {length!r}")
     if length < MIN_LENGTH:
         raise ValueError(f"resistor_array: length {length} um is below the minimum of {MIN_LENGTH} um")
