@@ -14,15 +14,14 @@ PRIMITIVES = {
     "resistor_array": resistor_array,
     "mim_tile":       mim_tile,
     "mirror":         mirror,
+    "ptat_bias":      ptat_bias,
 }
 
 # a primitive with a CELLS table builds one cell for each of its entries
 CELLS = {cell: module for name, module in PRIMITIVES.items() for cell in getattr(module, "CELLS", [name])}
 
 # cells drawn so far only as a schematic
-SCHEMATICS = {
-    "ptat_bias": ptat_bias,
-}
+SCHEMATICS = {}
 
 
 def build(cell, out_dir):

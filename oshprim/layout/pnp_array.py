@@ -117,6 +117,17 @@ def ring(params):
     return guard_ring.ring({"kind": "p", "box": outline(params), "gap": RING_GAP})
 
 
+def emitter_metal(params=None):
+    """The Q1 emitter's metal3 strip across the array and the bottom side of the
+    Q2 emitters' metal2 ring, where wiring above the array lands."""
+    params = check(params)
+    q1 = next(unit for unit in units(params) if unit.kind == "A")
+    pad = EMITTER_M1.moved(q1.x, q1.y)
+    box = outline(params)
+    low, high = EMITTER_M1, EMITTER_M1.moved(2 * STEP, 2 * STEP)
+    return {"E1": Rect(pad.x1, box.y1, pad.x2, box.y2), "E2": Rect(low.x1, low.y1, high.x2, low.y2)}
+
+
 # ----------------------------------------------------------------------------
 # Template
 # ----------------------------------------------------------------------------
@@ -173,7 +184,7 @@ def tcl(params=None):
         if unit.kind == "A":
             pad = EMITTER_M1.moved(unit.x, unit.y)
             lines += paint(pad, "via2")
-            lines += paint(Rect(pad.x1, box.y1, pad.x2, box.y2), "metal3")
+            lines += paint(emitter_metal(params)["E1"], "metal3")
             e1 = Rect(pad.x1, box.y2 - 1.0, pad.x2, box.y2)
 
     # guard ring and its ties to the collector rings

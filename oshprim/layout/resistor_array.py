@@ -193,6 +193,27 @@ def chain_ends(unit):
     return entry, leave
 
 
+def strap_via(params, unit, end):
+    """The via1 box of one unit at its bottom or top head."""
+    y1, y2 = track(params, unit.letter, end)
+    return Rect(unit.centre - VIA / 2, y1, unit.centre + VIA / 2, y2)
+
+
+def port_pads(params=None):
+    """The metal2 pad of every free resistor end, by port name."""
+    params = check(params)
+    row = units(params)
+    pads = {}
+    for letter in resistors(params):
+        chain = [unit for unit in row if unit.letter == letter]
+        entry, _ = chain_ends(chain[0])
+        _, leave = chain_ends(chain[-1])
+        for name, unit, end in ((f"{letter}0", chain[0], entry), (f"{letter}1", chain[-1], leave)):
+            via = strap_via(params, unit, end)
+            pads[name] = Rect(via.x1 - VIA_END, via.y1, via.x2 + VIA_END, via.y2)
+    return pads
+
+
 # ----------------------------------------------------------------------------
 # Template
 # ----------------------------------------------------------------------------
@@ -229,32 +250,22 @@ def tcl(params=None):
         lines += paint(Rect(right, y1, shape.outer.x2, y2), "locali")
 
     # series straps, one metal2 track for each resistor at each end
-    def via(unit, end):
-        y1, y2 = track(params, unit.letter, end)
-        return Rect(unit.centre - VIA / 2, y1, unit.centre + VIA / 2, y2)
-
     for letter in resistors(params):
         chain = [unit for unit in row if unit.letter == letter]
         for unit in chain:
             for end in ("bottom", "top"):
-                lines += paint(via(unit, end), "via1")
+                lines += paint(strap_via(params, unit, end), "via1")
         for here, there in zip(chain, chain[1:]):
             _, end = chain_ends(here)
-            start, stop = via(here, end), via(there, end)
+            start, stop = strap_via(params, here, end), strap_via(params, there, end)
             lines += paint(Rect(start.x1 - VIA_END, start.y1, stop.x2 + VIA_END, stop.y2), "metal2")
 
     # ports: the free ends of every resistor, then VSS on the ring
     number = 0
-    for letter in resistors(params):
-        chain = [unit for unit in row if unit.letter == letter]
-        entry, _ = chain_ends(chain[0])
-        _, leave = chain_ends(chain[-1])
-        for name, unit, end in ((f"{letter}0", chain[0], entry), (f"{letter}1", chain[-1], leave)):
-            pad = via(unit, end)
-            pad = Rect(pad.x1 - VIA_END, pad.y1, pad.x2 + VIA_END, pad.y2)
-            number += 1
-            lines += paint(pad, "metal2")
-            lines += label(pad, name, "metal2", number)
+    for name, pad in port_pads(params).items():
+        number += 1
+        lines += paint(pad, "metal2")
+        lines += label(pad, name, "metal2", number)
     lines += guard_ring.tcl(shape, port=number + 1)
     return lines
 

@@ -21,7 +21,7 @@ XNMOS {{ ports.ptat_bias_nmos | join(" ") }} ptat_bias_nmos
 * kick on the detector, decoupling of PC and PG, top plates on the node
 XKICK DET VDD mim_tile
 {%- for tile in range(pc_tiles) %}
-XCPC{{ tile }} PC VDD mim_tile_2x2
+XCPC{{ tile }} PC VDD mim_tile
 {%- endfor %}
 {%- for tile in range(pg_tiles) %}
 XCPG{{ tile }} PG VDD mim_tile
