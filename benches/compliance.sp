@@ -20,8 +20,12 @@ vout3 out3  hold 0
 .nodeset v(xdut.e2)={0.611 - 0.00196*(temp_c - 27)} v(xdut.nb)={0.465 - 0.00026*(temp_c - 27)}
 .nodeset v(xdut.tail)={0.236 - 0.0011*(temp_c - 27)} v(xdut.det)=0 v(xdut.outa)={vdd - 0.80}
 
-* figures of a few parts in 1e4 need more than the default tolerance
-.options reltol=1e-6 abstol=1e-15 vntol=1e-8
+* figures of a few parts in 1e4 need more than the default tolerance. reltol
+* is held at 1e-5, because at 1e-6 the extracted netlist (3,076 resistors)
+* found no operating point in 7 of 30 mismatch samples at ss, -40 C, node
+* sets at a first solution included, while their deviations at 1e-4 to 1e-6
+* agree to one step of the sixth digit (studies/tolerance/report.md)
+.options reltol=1e-5 abstol=1e-15 vntol=1e-8
 
 .control
 * on-state currents, the reference of every reading

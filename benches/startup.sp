@@ -1,6 +1,6 @@
 ** ptat_bias startup testbench
 * ============================================================================
-* startup.sp    time for every output to reach 90 % after a ramp
+* startup.sp    output rise, settling and peak after a VDD ramp
 * ============================================================================
 * Run through oshprim.bench, which sets temp_c for the node sets.
 
@@ -80,6 +80,66 @@ end
 let startup_time_us = 1e6 * worst
 let window_us = 1e6 * time[points - 1]
 
+* settling: from the last point of any output outside 10 % of its on-state
+* current, so an overshoot or a latched high state reads late
+let settled = 0
+let outside0 = abs(i(vout0) / $on0 - 1) gt 0.1
+let lastout0 = vecmax(outside0 * (index + 1))
+let settled0 = time[points - 1]
+if lastout0 lt points
+  let settled0 = time[lastout0]
+end
+if settled0 gt settled
+  let settled = settled0
+end
+let outside1 = abs(i(vout1) / $on1 - 1) gt 0.1
+let lastout1 = vecmax(outside1 * (index + 1))
+let settled1 = time[points - 1]
+if lastout1 lt points
+  let settled1 = time[lastout1]
+end
+if settled1 gt settled
+  let settled = settled1
+end
+let outside2 = abs(i(vout2) / $on2 - 1) gt 0.1
+let lastout2 = vecmax(outside2 * (index + 1))
+let settled2 = time[points - 1]
+if lastout2 lt points
+  let settled2 = time[lastout2]
+end
+if settled2 gt settled
+  let settled = settled2
+end
+let outside3 = abs(i(vout3) / $on3 - 1) gt 0.1
+let lastout3 = vecmax(outside3 * (index + 1))
+let settled3 = time[points - 1]
+if lastout3 lt points
+  let settled3 = time[lastout3]
+end
+if settled3 gt settled
+  let settled = settled3
+end
+let settling_time_us = 1e6 * settled
+
+* highest output against its on-state current
+let peak_output_pct = 0
+let peak0 = 100 * vecmax(i(vout0)) / $on0
+if peak0 gt peak_output_pct
+  let peak_output_pct = peak0
+end
+let peak1 = 100 * vecmax(i(vout1)) / $on1
+if peak1 gt peak_output_pct
+  let peak_output_pct = peak1
+end
+let peak2 = 100 * vecmax(i(vout2)) / $on2
+if peak2 gt peak_output_pct
+  let peak_output_pct = peak2
+end
+let peak3 = 100 * vecmax(i(vout3)) / $on3
+if peak3 gt peak_output_pct
+  let peak_output_pct = peak3
+end
+
 * a latched state would also hold 90 %, so the end of the window is
 * reported against the on-state currents too
 let end_error_pct = 0
@@ -101,6 +161,8 @@ if error3 gt end_error_pct
 end
 echo "startup_time_us = $&startup_time_us"
 echo "window_us = $&window_us"
+echo "settling_time_us = $&settling_time_us"
+echo "peak_output_pct = $&peak_output_pct"
 echo "end_error_pct = $&end_error_pct"
 .endc
 .end

@@ -388,7 +388,7 @@ def _rendered():
 def test_rendered_schematic_is_read():
     schematic = core.read_schematic(_rendered())
     assert [cell for cell, _ in schematic.tiles["PG"]] == ["mim_tile"]
-    assert [cell for cell, _ in schematic.tiles["PC"]] == ["mim_tile_2x2"]
+    assert [cell for cell, _ in schematic.tiles["PC"]] == ["mim_tile"] * 4
 
 
 @pytest.mark.parametrize("line, words", [

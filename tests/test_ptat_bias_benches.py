@@ -122,8 +122,14 @@ def _crossing_us(lag_us, share=0.9):
     return 1e6 * high
 
 
-def _lags(values_us):
-    return {f"lag{index}": 1e-6 * value for index, value in enumerate(values_us)}
+BUMP_AT  = 20.0     # us, start of the toy's added output share
+BUMP_TAU = 2.0      # us, its decay
+
+
+def _lags(values_us, bumps=(0, 0, 0, 0), tau_us=BUMP_TAU):
+    params = {f"lag{index}": 1e-6 * value for index, value in enumerate(values_us)}
+    params.update({f"bump{index}": float(value) for index, value in enumerate(bumps)})
+    return {**params, "bump_at": 1e-6 * BUMP_AT, "bump_tau": 1e-6 * tau_us}
 
 
 @pytest.mark.parametrize("lags_us", [(2, 2, 2, 2), (4, 1.5, 2, 3), (1.5, 2, 3, 4)])
@@ -141,6 +147,42 @@ def test_output_that_never_reaches_90_pct_reads_the_window(tmp_path):
     assert _crossing_us(lags_us[0]) > 1.5 * WINDOW
     figures = run_bench("startup", toy("toy_startup.spice", **_lags(lags_us)), tmp_path)
     assert figures["startup_time_us"] == pytest.approx(WINDOW)
+    assert figures["settling_time_us"] == pytest.approx(WINDOW)
+
+
+def test_monotonic_rise_settles_at_its_90_pct_crossing(tmp_path):
+    figures = run_bench("startup", toy("toy_startup.spice", **_lags((4, 1.5, 2, 3))), tmp_path)
+    assert figures["settling_time_us"] == pytest.approx(figures["startup_time_us"], abs=1e-6)
+    assert 100 - 0.01 <= figures["peak_output_pct"] <= 100.01
+
+
+@pytest.mark.parametrize("bumps", [(0.5, 0.3, 0, 0), (0, 0, 0.3, 0.5)])
+def test_overshoot_sets_settling_and_peak(tmp_path, bumps):
+    figures = run_bench("startup", toy("toy_startup.spice", **_lags((1, 1, 1, 1), bumps)), tmp_path)
+
+    # the larger bump falls back inside 10 % after tau ln(bump / 0.1)
+    hand = BUMP_AT + BUMP_TAU * math.log(max(bumps) / 0.1)
+    assert hand - 0.001 <= figures["settling_time_us"] <= hand + 1.5 * STEP
+
+    # the first time point past the bump's start may lie one step into its decay
+    highest, lowest = 100 * (1 + max(bumps)), 100 * (1 + max(bumps) * math.exp(-1.5 * STEP / BUMP_TAU))
+    assert lowest - 0.001 <= figures["peak_output_pct"] <= highest + 0.001
+    assert figures["startup_time_us"] < 12
+
+
+@pytest.mark.parametrize("bump, late", [(0.09, False), (0.11, True)])
+def test_settling_limit_of_10_pct(tmp_path, bump, late):
+    figures = run_bench("startup", toy("toy_startup.spice", **_lags((1, 1, 1, 1), (0, bump, 0, 0))), tmp_path)
+    assert (figures["settling_time_us"] >= BUMP_AT) is late
+    if late:
+        hand = BUMP_AT + BUMP_TAU * math.log(bump / 0.1)
+        assert hand - 0.001 <= figures["settling_time_us"] <= hand + 1.5 * STEP
+
+
+def test_latched_high_output_reads_the_window(tmp_path):
+    figures = run_bench("startup", toy("toy_startup.spice", **_lags((1, 1, 1, 1), (0, 0, 0.5, 0), 1e4)), tmp_path)
+    assert figures["settling_time_us"] == pytest.approx(WINDOW)
+    assert figures["startup_time_us"] < 12
 
 
 # ============================================================================

@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
+from oshprim import views
 from oshprim.checks import guard_ring as ring_check
-from oshprim.layout import mim_tile, mirror, resistor_array
+from oshprim.layout import mim_tile, mirror, ptat_bias, resistor_array
 
 ROOT    = Path(__file__).resolve().parents[1]
 CONFIG  = "tests/cases/variants.toml"
@@ -26,12 +27,16 @@ VARIANTS = {
     "bank_fingers": (mirror, {"fingers": 3, "width": 2.5, "length": 10.0, "cascode": 0.5}),
     "pair_stacked": (mirror, {**mirror.CELLS["mirror_nmos"], "stack": 2, "length": 0.5, "fingers": 3,
                               "widths": {"K": 1.0, "S": 0.86}}),
+    "ptat_bias_bare": (ptat_bias, {"pc_tiles": 0, "pg_tiles": 0}),
+    "ptat_bias_one":  (ptat_bias, {"pc_tiles": 1}),
 }
 
 
 @pytest.fixture(scope="module")
 def checked():
     shutil.rmtree(FOLDER, ignore_errors=True)
+    for cell in ptat_bias.CHILDREN:
+        views.build(cell, FOLDER)
     for cell, (module, params) in VARIANTS.items():
         module.build(FOLDER, params, cell)
     done = subprocess.run(["signoff", "run", CONFIG, "--only", "drc,lvs", "-v"], cwd=ROOT,
@@ -49,6 +54,6 @@ def test_variant_passes(checked, check, cell):
     assert re.search(rf"^\s+pass {cell}:", section[0], re.M), section[0]
 
 
-@pytest.mark.parametrize("cell", [cell for cell, (module, _) in VARIANTS.items() if module is mirror])
+@pytest.mark.parametrize("cell", [cell for cell, (module, _) in VARIANTS.items() if module in (mirror, ptat_bias)])
 def test_mirror_variant_sits_in_its_ring(checked, cell):
     assert ring_check.main([str(FOLDER / "gds" / f"{cell}.gds"), "--cell", cell]) == 0

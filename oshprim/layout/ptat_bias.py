@@ -2,6 +2,7 @@
 # ptat_bias.py    the PTAT reference assembled from the primitives
 # ============================================================================
 
+import re
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -14,6 +15,7 @@ from oshprim.layout.magic import Rect, paint, label
 # Defaults
 # ----------------------------------------------------------------------------
 BANKS = ("ptat_bias_pmos", "ptat_bias_load", "ptat_bias_nmos")
+CHILDREN = (*BANKS, "pnp_array", "resistor_array", "mim_tile")
 
 DEFAULTS = {
     "pc_tiles": 4,      # mim_tile from PC to VDD, 0.5 pF each
@@ -85,10 +87,10 @@ def check_drawn(params=None):
 # ----------------------------------------------------------------------------
 # Template
 # ----------------------------------------------------------------------------
-def render(params=None):
+def render(params=None, cell="ptat_bias"):
     params = check(params)
     ports = {name: mirror.ports(mirror.CELLS[name]) for name in BANKS}
-    return spice.render("ptat_bias", ports=ports, **params)
+    return spice.render("ptat_bias", name=cell, ports=ports, **params)
 
 
 # ----------------------------------------------------------------------------
@@ -228,10 +230,11 @@ def layout(params=None):
     right_x = max(nmos_box.x2, load_x + load_box.x2) + CELL_GAP
     res = Placed("resistor_array", right_x - res_box.x1, bottom - res_box.y1, res_box)
     pnp = Placed("pnp_array", right_x - pnp_box.x1, res.outline.y2 + CELL_GAP - pnp_box.y1, pnp_box)
-    kick_y = top - 2 * METAL4_SPACE - tile_box.height
-    kick = Placed("mim_tile", right_x, kick_y, tile_box)
-    if kick.outline.y1 < pnp.outline.y2 + METAL3_SPACE:
-        raise ValueError("ptat_bias: the kick tile does not fit above the PNP array")
+
+    # a shorter NMOS bank lowers the PMOS bank's top; the kick tile above the
+    # PNP array then sets the top instead
+    top = max(top, pnp.outline.y2 + METAL3_SPACE + tile_box.height + 2 * METAL4_SPACE)
+    kick = Placed("mim_tile", right_x, top - 2 * METAL4_SPACE - tile_box.height, tile_box)
 
     tiles = [Placed("mim_tile", pmos_x + number * tile_box.width, pc_tile_y, tile_box)
              for number in range(params["pc_tiles"])]
@@ -408,10 +411,10 @@ def _child_tcl():
     return lines
 
 
-def tcl(params=None):
+def tcl(params=None, cell="ptat_bias"):
     plan = layout(params)
     lines = _child_tcl()
-    lines += ["load ptat_bias -silent", "box values 0 0 0 0"]
+    lines += [f"load {cell} -silent", "box values 0 0 0 0"]
     for child in plan.children:
         lines += [f"getcell {child.cell} child 0 0 parent {child.x:.3f}um {child.y:.3f}um"]
     for wire in plan.wires:
@@ -430,27 +433,38 @@ def tcl(params=None):
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-def build(out_dir="build", params=None):
-    gds = magic.build(out_dir, "ptat_bias", render(params), tcl(params))
-    check_placement(gds, params)
+def build(out_dir="build", params=None, cell="ptat_bias"):
+    if not isinstance(cell, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", cell) or cell in CHILDREN:
+        raise ValueError(f"ptat_bias: cell name {cell!r} is not a plain identifier of its own")
+    gds = magic.build(out_dir, cell, render(params, cell), tcl(params, cell))
+    check_placement(gds, params, cell)
     return gds
 
 
-def check_placement(gds, params=None):
-    """The wiring assumes each child's outline; a change of any primitive must stop the build."""
+def check_placement(gds, params=None, cell="ptat_bias"):
+    """Every child sits at its planned origin and inside its planned outline,
+    because the wiring and the spacing assume both. A child may draw less than
+    its outline, as a primitive with a ring left out does."""
     plan = layout(params)
     layout_db = db.Layout()
     layout_db.read(str(gds))
-    top = layout_db.cell("ptat_bias")
-    found = sorted((layout_db.cell(instance.cell_index).name,
-                    *(round(value, 3) for value in (instance.dbbox().left, instance.dbbox().bottom,
-                                                    instance.dbbox().right, instance.dbbox().top)))
-                   for instance in top.each_inst())
-    wanted = sorted((child.cell, *(round(value, 3) for value in (child.outline.x1, child.outline.y1,
-                                                                   child.outline.x2, child.outline.y2)))
-                    for child in plan.children)
+    top = layout_db.cell(cell)
+    if top is None:
+        raise magic.MagicError(f"ptat_bias: no cell {cell} in {gds}")
+    found = sorted((layout_db.cell(instance.cell_index).name, round(instance.dcplx_trans.disp.x, 3),
+                    round(instance.dcplx_trans.disp.y, 3)) for instance in top.each_inst())
+    wanted = sorted((child.cell, round(child.x, 3), round(child.y, 3)) for child in plan.children)
     if found != wanted:
         missed = [item for item in wanted if item not in found]
         raise magic.MagicError(f"ptat_bias: the placed cells in {gds} differ from the plan "
                                f"(first expected and not found: {missed[:1]})")
+
+    outlines = {(child.cell, round(child.x, 3), round(child.y, 3)): child.outline for child in plan.children}
+    for instance in top.each_inst():
+        name = layout_db.cell(instance.cell_index).name
+        box = instance.dbbox()
+        outline = outlines[(name, round(instance.dcplx_trans.disp.x, 3), round(instance.dcplx_trans.disp.y, 3))]
+        if box.left < outline.x1 - 1e-3 or box.bottom < outline.y1 - 1e-3 or \
+                box.right > outline.x2 + 1e-3 or box.top > outline.y2 + 1e-3:
+            raise magic.MagicError(f"ptat_bias: {name} in {gds} reaches outside its planned outline")
     return plan

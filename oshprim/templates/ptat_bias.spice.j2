@@ -1,9 +1,9 @@
 * ============================================================================
-* ptat_bias.spice    self-starting PTAT reference with four outputs
+* {{ name }}.spice    self-starting PTAT reference with four outputs
 * ============================================================================
 * Written by oshprim/layout/ptat_bias.py from its template; do not edit.
 
-.subckt ptat_bias VDD VSS IOUT0 IOUT1 IOUT2 IOUT3
+.subckt {{ name }} VDD VSS IOUT0 IOUT1 IOUT2 IOUT3
 
 * Q1 on E1, eight Q2 units on E2, R from S2 down to E2
 XPNP E1 E2 VSS pnp_array
@@ -26,4 +26,4 @@ XCPC{{ tile }} PC VDD mim_tile
 {%- for tile in range(pg_tiles) %}
 XCPG{{ tile }} PG VDD mim_tile
 {%- endfor %}
-.ends ptat_bias
+.ends {{ name }}

@@ -1,8 +1,9 @@
 * ============================================================================
 * toy_startup.spice    outputs following VDD through first-order lags
 * ============================================================================
-* The testbench places .param lines for lag0 to lag3, the time constants
-* of the four outputs, ahead of this file.
+* The testbench places .param lines ahead of this file: lag0 to lag3, the
+* time constants of the four outputs, and bump0 to bump3, the share that each
+* output adds from bump_at on, decaying with bump_tau.
 
 .subckt ptat_bias VDD VSS IOUT0 IOUT1 IOUT2 IOUT3
 
@@ -17,11 +18,12 @@ clag1   lag1  VSS  {lag1 / 1meg}
 clag2   lag2  VSS  {lag2 / 1meg}
 clag3   lag3  VSS  {lag3 / 1meg}
 
-* outputs at their full current with the lag at 1.8 V
-bout0 VDD IOUT0 i = 1.0u * v(lag0) / 1.8
-bout1 VDD IOUT1 i = 1.1u * v(lag1) / 1.8
-bout2 VDD IOUT2 i = 0.9u * v(lag2) / 1.8
-bout3 VDD IOUT3 i = 1.2u * v(lag3) / 1.8
+* outputs at their full current with the lag at 1.8 V; the bump is zero at
+* the operating point, where time is 0
+bout0 VDD IOUT0 i = 1.0u * v(lag0) / 1.8 * (1 + bump0 * u(time - bump_at) * exp(-max(time - bump_at, 0) / bump_tau))
+bout1 VDD IOUT1 i = 1.1u * v(lag1) / 1.8 * (1 + bump1 * u(time - bump_at) * exp(-max(time - bump_at, 0) / bump_tau))
+bout2 VDD IOUT2 i = 0.9u * v(lag2) / 1.8 * (1 + bump2 * u(time - bump_at) * exp(-max(time - bump_at, 0) / bump_tau))
+bout3 VDD IOUT3 i = 1.2u * v(lag3) / 1.8 * (1 + bump3 * u(time - bump_at) * exp(-max(time - bump_at, 0) / bump_tau))
 
 * nodes that the benches set
 bpg   PG   VSS v = v(VDD) - 0.82

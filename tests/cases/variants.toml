@@ -25,6 +25,7 @@ temp    = 27
 
 [library]
 cells     = ["mim_small", "mim_wide", "res_five", "res_long", "bank_stacked", "bank_fingers",
-             "pair_stacked"]
+             "pair_stacked", "pnp_array", "resistor_array", "mim_tile", "ptat_bias_pmos", "ptat_bias_load",
+             "ptat_bias_nmos", "ptat_bias_bare", "ptat_bias_one"]
 layout    = "build/variants/gds/{cell}.gds"
 schematic = "build/variants/spice/{cell}.spice"

@@ -19,7 +19,7 @@ The cells are listed below. Areas are the bounding boxes that `signoff run signo
 | ptat_bias_pmos | PMOS bank of ptat_bias: the two core sources, the tail copy and the four outputs, 7.5 x 20 um pfet_01v8_lvt units under 7.5 x 1 um cascodes, the Q2-side source 7.68 um wide, pattern DCAETFBGD, n+ ring | 2605.3 | DRC, LVS and extraction pass; measured inside ptat_bias |
 | ptat_bias_load | OTA load pair (2 x 20 um), the cascode-bias diode (0.5 x 20 um) and the detector pull-up (0.42 x 20 um), pattern DLPUMD, n+ ring | 630.21 | DRC, LVS and extraction pass; measured inside ptat_bias |
 | ptat_bias_nmos | OTA pair (four units a side) in common centroid with the tail and its diode, the detector, the start-up devices on PG and PC and the cascode-bias sink, 5 x 5 um nfet_01v8_lvt units, pattern DPKNABABTBABANSRD, p+ ring | 1696.1 | DRC, LVS and extraction pass; measured inside ptat_bias |
-| ptat_bias | amplifier-assisted dVBE core with self-start and four cascoded 1.0 uA outputs, assembled from the cells above (section 1.6) | | schematic only: every row of the specification is met on it; the layout is not drawn |
+| ptat_bias | amplifier-assisted dVBE core with self-start and four cascoded 1.0 uA outputs, assembled from the cells above (sections 1.6 and 1.7), 133.16 x 49.51 um | 6592.8 | DRC, LVS, extraction and the guard-ring check pass; every row met after extraction except those in `signoff/pending` |
 
 ### 1.1 Ports
 
@@ -59,8 +59,8 @@ The generators refuse a parameter outside the ranges below with a message that n
 | mirror | nets | the bank's | gate, drain, source and cascode gate of every device; PMOS sources on VDD |
 | mirror | centroid | none | groups of devices that must share one centroid |
 | mirror | unmatched | none | PMOS devices whose source may be a net other than VDD; none of them in a centroid group |
-| ptat_bias | pc_tiles | 1 | mim_tile_2x2 from PC to VDD, 0 to 4 |
-| ptat_bias | pg_tiles | 1 | mim_tile from PG to VDD, 0 to 2 (at most 1 pF) |
+| ptat_bias | pc_tiles | 4 | mim_tile from PC to VDD, 0 to 4 |
+| ptat_bias | pg_tiles | 1 | mim_tile from PG to VDD, 0 to 2 (at most 1 pF) on the schematic; the layout holds 0 or 1 |
 
 ### 1.3 Temperature of the xhigh_po body
 
@@ -88,7 +88,7 @@ The cascode gate PC is made by a 0.5 x 20 um diode-connected pfet_01v8_lvt from 
 
 The start-up devices S (on PG) and R (on PC) are switched by the detector node DET. The NMOS K, a quarter of a unit's current on NB, pulls DET down once the core conducts. The pull-up U runs from PC to DET with its gate on NB. In the all-off state PC rests at VDD and NB at 0 V, so U holds DET at VDD and both start-up devices conduct. In the on state NB lies above PC less VTH of U, so U is off and K holds DET at VSS. One mim_tile (0.5 pF) from VDD to DET lifts DET during the supply ramp. A pull-up from VDD with its gate on VSS does not serve. Twelve 0.42 x 20 um devices in series still carry 185 nA at ff, -40 C, 1.98 V, more than K sinks there, and a chain of diodes leaves DET too low to switch the start-up on in the all-off state at ss, -40 C, 1.62 V (`studies/detector_pullup/report.md`).
 
-The units were not stacked in series. The mismatch rows pass on the schematic with the single 7.5 x 20 um unit, worst -2.06 % against 3 % at ss, -40 C in the signoff run of `make test`, and a 30-sample estimate scatters by about 13 %, so a draw on other seeds is expected well under 3 % too. Two devices in series would almost double the PMOS bank (2605 um2 now), double the gate capacitance on PG and with it the start-up time, and raise the units' VSG by 0.14 V (`studies/mirror_sizing/report.md`), which takes that much off the OTA's output room above the tail node (369 mV at ss, -40 C, 1.62 V in `doc/hand_analysis.md`).
+The units were not stacked in series. The mismatch rows pass with the single 7.5 x 20 um unit, worst -2.06 % against 3 % on the schematic and -1.69 % after extraction, both at ss, -40 C in the signoff run of `make test`, and a 30-sample estimate scatters by about 13 %, so a draw on other seeds is expected well under 3 % too. Two devices in series would almost double the PMOS bank (2605 um2 now), double the gate capacitance on PG and with it the start-up time, and raise the units' VSG by 0.14 V (`studies/mirror_sizing/report.md`), which takes that much off the OTA's output room above the tail node (369 mV at ss, -40 C, 1.62 V in `doc/hand_analysis.md`).
 
 The inner nets below keep their names, so that the benches probe them now and the layout labels them later.
 
@@ -101,11 +101,11 @@ The inner nets below keep their names, so that the benches probe them now and th
 | PC | cascode gate line |
 | NB | tail bias line, read by the detector |
 
-The benches of `benches/` run through `python -m oshprim.bench` (section 1.3), which also passes the temperature to the node sets. The node sets follow the supply and temperature, so that an operating point does not land in the state with PG near VSS. With `--rails` a run fails when any node of the cell that the deck writes with `print all > rails*.txt` lies outside the supply, so a false operating point is never a figure. Every transient uses Gear integration with a 20 ns step limit, and the decks whose figures differ by parts in 1e4 (dvbe, line, supply, mismatch, psrr, compliance and stability) set their own tighter tolerances. The benches are listed below.
+The benches of `benches/` run through `python -m oshprim.bench` (section 1.3), which also passes the temperature to the node sets. The node sets follow the supply and temperature, so that an operating point does not land in the state with PG near VSS. With `--rails` a run fails when any node of the cell that the deck writes with `print all > rails*.txt` lies outside the supply, so a false operating point is never a figure. Every transient uses Gear integration with a 20 ns step limit, and the decks whose figures differ by parts in 1e4 (dvbe, line, supply, mismatch, psrr, compliance and stability) set their own tighter tolerances. Mismatch and compliance run at reltol 1e-5 and the rest at 1e-6. At 1e-6 the extracted netlist found no operating point in 7 of 30 mismatch samples at ss, -40 C, while every sample converged at 1e-5 and the deviations at 1e-4 to 1e-6 agree with it to one step of the sixth digit (`studies/tolerance/report.md`). The benches are listed below.
 
 | bench | method | prints |
 |---|---|---|
-| startup | on-state operating point, then VDD ramped from 0 V in 10 us with every node at 0 V, over a 40 us window | startup_time_us, the window's length when an output never holds 90 %; end_error_pct, the largest output error at the end |
+| startup | on-state operating point, then VDD ramped from 0 V in 10 us with every node at 0 V, over a 40 us window | startup_time_us, the window's length when an output never holds 90 %; settling_time_us, the time after which every output stays within 10 %, or the window's length; peak_output_pct, the highest output against its on-state current; end_error_pct, the largest output error at the end |
 | zero_state | on-state operating point, then 20 us at full supply from PG and PC at VDD and NB at 0 V | zero_state_output_pct, the least output against its on-state current; end_error_pct |
 | dvbe | operating point | dvbe_error_pct, resistor_voltage_error_pct, and the node voltages |
 | line | operating points at 1.62, 1.98 and 1.8 V | line_sensitivity_pct_per_v of the worst output |
@@ -115,14 +115,45 @@ The benches of `benches/` run through `python -m oshprim.bench` (section 1.3), w
 | compliance | DC sweep of the four outputs together from 0.6 V | compliance_v |
 | stability | a 2 nA step into PG at 5 us, over 60 us | pg_step_overshoot_pct, pg_step_change_pct |
 
+### 1.7 Layout of ptat_bias
+
+`oshprim/layout/ptat_bias.py` places the banks, arrays and tiles as whole cells and routes them in the top cell. The NMOS bank lies along the bottom, and the PMOS bank sits above it with its left edge flush. Seven vertical metal4 columns, carrying E1, S2, NB, PC, PG, OUTA and DET in that order from the left, run in a channel to the right of the PMOS bank. The load bank lies to the right of the channel. The right-hand column holds the resistor array at the bottom, the PNP array above it and the kick tile on DET at the top. Four mim_tile on PC are stacked over the PMOS bank and one mim_tile on PG over the load, so that those five add no area. The kick tile sits above the PNP array, in room that the bounding box holds anyway because the PMOS bank sets the height. Every port and every inner net of section 1.6 is labelled on metal in the top cell, as listed below.
+
+| net | layer | place |
+|---|---|---|
+| VDD | metal1 | left side of the PMOS bank's n+ ring |
+| VSS | metal1 | left side of the NMOS bank's p+ ring |
+| IOUT0 to IOUT3 | metal3 | left edge of the cell, near the top of the PMOS bank |
+| E1, S2, NB, PC, PG, OUTA, DET | metal4 | the channel's columns |
+| TAIL | metal3 | right end of the NMOS bank's tail line |
+| E2 | metal2 | the strap from the PNP array to the resistor array |
+
+The area of each part is given below against the plan's budget. Each part is the bounding box of its cell in section 1, as the signoff run of `make test` reports it, and the channel, wiring and spacing are the cell's area less the parts.
+
+| part | budget (um2) | drawn (um2) |
+|---|---|---|
+| PNP array with its ring | 500 | 470.46 |
+| resistor array with its ring | 150 | 111.03 |
+| PMOS bank and load bank | 1,800 | 3,235.5 |
+| NMOS bank | 400 | 1,696.1 |
+| MIM tiles over the banks (five) | 0 | 0 |
+| kick tile above the PNP array | | 300.29 |
+| channel, wiring and spacing | 1,000 | 779.4 |
+| total | 3,850 | 6,592.8 |
+
+The MOS banks take the overrun. Their units are sized by the mismatch rows and by the OTA's headroom (section 1.6), and the cell stays well inside the 12,000 um2 limit. `make picture` draws the built GDS with KLayout into `doc/ptat_bias.png`, with the outline and name of every placed cell, through `oshprim/picture.py`.
+
+![ptat_bias](doc/ptat_bias.png)
+
 ## 2. Set-up and use
 
-Two commands do all set-up on a fresh machine, from the project's root. The first builds every view and runs sign-off on it, and the second runs the tests before the same sign-off.
+Two commands do all set-up on a fresh machine, from the project's root. The first builds every view and runs sign-off on it, and the second runs the tests before the same sign-off. The third is run by hand after a change of the layout.
 
 | command | does |
 |---|---|
 | `make` | creates `.venv` with the Python packages of `pyproject.toml`, builds every view into `build/`, and runs `signoff run signoff/ptat_bias.toml` |
 | `make test` | the same set-up and views, then pytest, the guard-ring check and the sign-off run, and prints `signoff/pending` |
+| `make picture RUN=...` | redraws `doc/ptat_bias.png` from the built GDS, its title naming the run given |
 
 CI runs `bash .ci/run`, which installs what is missing from Debian's packages, checks for the tools below, and calls `make test`.
 
@@ -144,7 +175,8 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | folder | holds |
 |---|---|
 | `oshprim/templates/` | jinja2 SPICE templates, one per primitive and one for ptat_bias |
-| `oshprim/layout/` | the Magic Tcl writers, one per primitive |
+| `oshprim/layout/` | the Magic Tcl writers, one per primitive and one for ptat_bias |
+| `oshprim/picture.py` | the KLayout drawing of a built GDS for `doc/` |
 | `oshprim/checks/` | the guard-ring check |
 | `oshprim/analysis.py` | the hand analysis of the PNP array, the centring and the R sizing |
 | `oshprim/core_analysis.py` | the hand analysis of the core: operating point, headroom, loop, start-up and supply |
