@@ -12,10 +12,10 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
+from oshprim import gds
 from oshprim.rules import LAYERS
 
 KIT_PREFIX = "sky130_fd_pr__"
-GDS_HEADER = b"\x00\x06\x00\x02"
 SOFTWARE   = "oshprim/picture.py"
 
 # ----------------------------------------------------------------------------
@@ -63,19 +63,7 @@ class PictureError(Exception):
 # ----------------------------------------------------------------------------
 def load(gds_path, cell):
     path = Path(gds_path)
-    if not path.is_file():
-        raise PictureError(f"no such file: {path}")
-
-    # KLayout also reads OASIS, DXF and CIF, so the GDS header is tested first.
-    with path.open("rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise PictureError(f"not a GDS stream: {path}")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PictureError(f"unreadable GDS {path}: {error}") from None
+    layout = gds.read(path, PictureError)
 
     top = layout.cell(cell)
     if top is None:

@@ -174,9 +174,9 @@ def test_shorter_nmos_bank_lets_the_kick_tile_set_the_top(plan, monkeypatch):
                 nets={key: value for key, value in mirror.CORE_NMOS_NETS.items() if key not in "SR"})
     monkeypatch.setitem(mirror.CELLS, "ptat_bias_nmos", bare)
     shorter = ptat_bias.layout()
-    pnp, *_ = (child for child in shorter.children if child.cell == "pnp_array")
-    kick = next(child for child in shorter.children if child.cell == "mim_tile" and child.x > pnp.x - 2)
-    pmos = next(child for child in shorter.children if child.cell == "ptat_bias_pmos")
+    placed = {child.cell: child for child in shorter.children if child.cell != "mim_tile"}
+    pnp, pmos = placed["pnp_array"], placed["ptat_bias_pmos"]
+    kick = max((child for child in shorter.children if child.cell == "mim_tile"), key=lambda child: child.x)
     assert kick.outline.y1 >= pnp.outline.y2 + 0.3 - 1e-9
     assert shorter.outline.y2 > pmos.outline.y2
     assert plan.outline.y2 == pytest.approx(next(child for child in plan.children

@@ -10,10 +10,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from oshprim import gds
 from oshprim.rules import LAYERS, TAP_SPACING
 
 KIT_PREFIX = "sky130_fd_pr__"
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 # ----------------------------------------------------------------------------
 # Ring type by kit device
@@ -59,19 +59,7 @@ def ring_type(name):
 # ----------------------------------------------------------------------------
 def load(gds_path, cell):
     path = Path(gds_path)
-    if not path.is_file():
-        raise CheckError(f"no such file: {path}")
-
-    # KLayout also reads OASIS, DXF and CIF, so the GDS header is tested first.
-    with path.open("rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise CheckError(f"not a GDS stream: {path}")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"unreadable GDS {path}: {error}") from None
+    layout = gds.read(path, CheckError)
 
     if cell is None:
         tops = layout.top_cells()

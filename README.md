@@ -147,7 +147,7 @@ The MOS banks take the overrun. Their units are sized by the mismatch rows and b
 
 ## 2. Set-up and use
 
-Two commands do all set-up on a fresh machine, from the project's root. The first builds every view and runs sign-off on it, and the second runs the tests before the same sign-off. The third is run by hand after a change of the layout.
+Two commands do all set-up on a fresh machine, from the project's root. The first builds every view and runs sign-off on it, and the second runs the tests before the same sign-off. A third, `make picture`, redraws `doc/ptat_bias.png` after a change of the layout, and CI does not run it.
 
 | command | does |
 |---|---|
@@ -177,6 +177,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `oshprim/templates/` | jinja2 SPICE templates, one per primitive and one for ptat_bias |
 | `oshprim/layout/` | the Magic Tcl writers, one per primitive and one for ptat_bias |
 | `oshprim/picture.py` | the KLayout drawing of a built GDS for `doc/` |
+| `oshprim/gds.py` | the GDS reader that the guard-ring check and the picture share |
 | `oshprim/checks/` | the guard-ring check |
 | `oshprim/analysis.py` | the hand analysis of the PNP array, the centring and the R sizing |
 | `oshprim/core_analysis.py` | the hand analysis of the core: operating point, headroom, loop, start-up and supply |
