@@ -266,3 +266,98 @@ temperature, within what 30 samples allow (about 13 % for one sigma). The
 same seeds are drawn at each temperature, so the shortfall repeats. The MIM
 excess is the metal4 to metal3 coupling that Magic extracts through the capm
 plate, 4.6 fF in mim_tile with the single via3 column of its top plate.
+
+4. Findings of the schematic probes
+===================================
+
+Four probes were run on the schematic of the core outside CI: twelve
+mutations, each through ``signoff run --only spec``, a 300-sample mismatch
+draw, the benches at the crossings of MOS and resistor corners, and the cell
+biasing a public two-stage op-amp. Their findings are listed below with the
+fix and the test or run that covers each. The figures after extraction come
+from ``signoff run signoff/ptat_bias.toml -v`` on the commit that adds this
+section (SIGNOFF PASS, spec 35 of 35, faults 10 of 10), unless another run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 30 32
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - PR-1
+     - The tail copy T drawn twice in the PMOS bank (pattern DCAETTFBGD)
+       leaves a normal operating point (1.016 uA out, 9.6 uA of supply), but
+       the zero-state run ends in a high-current state at 14 of 27 points,
+       up to 4375 % of the on-state current. Both start-up rows ask only
+       for 90 %, and the DC benches start from node sets at the on state,
+       so no row caught it.
+     - Three rows at every corner, temperature and supply:
+       ``startup_settling`` (within 10 % by 20 us), ``zero_state_end_error``
+       and ``high_state_escape`` (within 10 % 20 us after full supply from
+       PG and PC at VSS and NB at VDD, ``benches/high_state.sp``).
+     - The fault ``tail_copy_doubled``, on its own extracted layout, clean
+       in LVS. It is caught by ``high_state_escape`` at 18 of 27 points
+       (4216 % at ff, -40 C, 1.98 V), by ``zero_state_end_error`` at 15 and
+       by ``startup_settling`` at 2 (``signoff sim ... high_state zero_state
+       startup`` on the patched copy). The arithmetic of the decks is held on
+       toy cells in ``tests/test_ptat_bias_benches.py``.
+   * - PR-2
+     - The OTA's pair with its gates exchanged ends in the same kind of
+       state at every point, and only ``startup_time`` at ff, 125 C caught
+       it.
+     - The rows of PR-1.
+     - The fault ``ota_inputs_swapped``, aimed at ``zero_state_end_error``,
+       which it misses at 27 of 27 points (482 to 3539 %), as do
+       ``high_state_escape`` and ``startup_settling``.
+   * - PR-3
+     - The cascode gates on PG instead of PC passed every row.
+     - None. The cascodes then run as self-cascodes, which still hold the
+       outputs, and only the stretch rows move (compliance 1.51 to 1.35 V,
+       PSRR 24.4 to 22.3 dB on the schematic).
+     - The stretch rows ``output_compliance`` and ``psrr_1mhz`` report the
+       difference.
+   * - PR-4
+     - Removing the 0.5 pF tile on PG moved no figure past rounding.
+     - The tile stays. It is stacked over the load bank and costs no area,
+       and removing it would change the layout and every extracted figure
+       for no measured gain.
+     - Nothing further. The tile is in the LVS netlist of ptat_bias.
+   * - PR-5
+     - The Q2-side source at 7.5 um instead of 7.68 um passed every row.
+     - None. The wider source centres the dVBE error of the kit's PNP model
+       (DR-3). At 7.5 um ``dvbe_error`` reads 1.40 % instead of 0.22 %,
+       still well inside 5 %.
+     - ``dvbe_error`` and the faults ``pnp_one_to_seven`` and
+       ``pnp_one_to_seven_array``.
+   * - PR-7
+     - In a 300-sample draw at ss, -40 C on the schematic, sample 200 found
+       no operating point at reltol 1e-6, abstol 1e-15 and vntol 1e-8.
+       Newton, gmin and source stepping failed, and ngspice fell back on a
+       transient operating point, which the runner rejects.
+     - The mismatch deck runs at reltol 1e-5, set when the layout was
+       extracted (``studies/tolerance/report.md``), where the deviations
+       agree with every converged run at 1e-6 to one step of the sixth
+       digit. Sample 200 converges there on both views. A first point at
+       1e-3 used as the node set of a 1e-6 run reaches it on the schematic,
+       but failed in 6 of 30 samples after extraction, so it was not taken.
+     - ``tests/test_mismatch_sample.py`` runs sample 200 on both views and
+       requires every figure. Both 300-sample draws gave figures for 300 of
+       300 samples, worst 3 sigma 1.73 % on the schematic and 1.71 % after
+       extraction (``studies/mismatch_draw/report.md``).
+   * - PR-8
+     - README 1.3 said that the xhigh_po body is flat over temperature in
+       every plain simulation. That holds only for ``libs.tech/combined``,
+       the set that signoff loads. ``libs.tech/ngspice`` carries tc1 =
+       -1.47e-3 and tc2 = 2.7e-6 on the body instance, which ngspice
+       applies.
+     - README 1.3 names the model set of every figure and gives what the
+       other set shows (0.711, 1.012 and 1.511 uA at ss, -40 C, tt, 27 C and
+       ff, 125 C, against 0.661, 0.997 and 1.687 uA).
+       ``oshprim.bench`` refuses a header that loads any file of the other
+       set, so the coefficient is never counted twice.
+     - ``tests/test_bench.py`` (``.lib`` and ``.include`` of the set, alone
+       and beside the combined one) and ``studies/model_sets/report.md``,
+       written by ``studies/model_sets/compare.py``.

@@ -42,18 +42,38 @@ class BenchError(RuntimeError):
 # ============================================================================
 
 def header_files(header):
-    """The files that a signoff header includes, in order."""
+    """The files that a signoff header includes or reads a .lib section of, in order."""
     files = []
     for card in read_cards(header):
         words = card.text.split()
         if words[0].lower() in (".include", ".inc") and len(words) == 2:
             files.append(Path(words[1].strip("\"'")))
+        elif words[0].lower() == ".lib":
+            if len(words) != 3:
+                raise ModelError(f"{header}: {card.text!r} is no .lib line of a file and a section")
+            files.append(Path(words[1].strip("\"'")))
     return files
 
 
+def other_model_set(path):
+    """True for a file of the kit's other model sets: libs.tech/ngspice and the
+    device files of libs.ref that it includes."""
+    parts = Path(path).parts
+    return any(parts[index:index + 2] in (("libs.tech", "ngspice"), ("libs.ref", "sky130_fd_pr"))
+               for index in range(len(parts) - 1))
+
+
 def kit_models(header):
-    """The xhigh_po coefficients from the one model file that the header includes."""
-    found = [path for path in header_files(header) if path.name == MODEL_FILE]
+    """The xhigh_po coefficients from the one model file that the header includes.
+    A header that loads the other model set is refused: its xhigh_po body
+    carries tc1 and tc2 as instance parameters, which ngspice applies, so a
+    restored netlist would count the coefficient twice."""
+    files = header_files(header)
+    if other := [path for path in files if other_model_set(path)]:
+        raise ModelError(f"{header} loads {other[0]}, of the kit's libs.tech/ngspice model set, where "
+                         f"ngspice already applies the xhigh_po body's tc1 and tc2; the restoration "
+                         f"takes only the libs.tech/combined set that signoff loads")
+    found = [path for path in files if path.name == MODEL_FILE]
     if len(found) != 1:
         raise ModelError(f"{header} includes {len(found)} files named {MODEL_FILE}, not one")
     return xhigh_po_models(read_cards(found[0]))

@@ -63,6 +63,43 @@ def test_header_without_model_file_fails(tmp_path):
         bench.kit_models(header)
 
 
+NGSPICE_SET = kit_header.KIT.parent / "ngspice"
+
+
+@pytest.mark.parametrize("line", [
+    f".lib {NGSPICE_SET / 'sky130.lib.spice'} tt",
+    f".lib \"{NGSPICE_SET / 'sky130.lib.spice'}\" ss",
+    f".include {NGSPICE_SET / 'corners' / 'tt.spice'}",
+    f".include {kit_header.KIT.parents[1] / 'libs.ref' / 'sky130_fd_pr' / 'spice' / 'sky130_fd_pr__res_xhigh_po.model.spice'}",
+])
+def test_header_of_the_ngspice_model_set_is_refused(tmp_path, line):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n{line}\n.temp 27\n")
+    with pytest.raises(ModelError, match="libs.tech/ngspice model set"):
+        bench.kit_models(header)
+
+
+def test_ngspice_set_beside_the_combined_one_is_refused(tmp_path):
+    header = kit_header.write(tmp_path)
+    header.write_text(header.read_text() + f".lib {NGSPICE_SET / 'sky130.lib.spice'} tt\n")
+    with pytest.raises(ModelError, match="libs.tech/ngspice model set"):
+        bench.kit_models(header)
+
+
+def test_garbled_lib_line_fails(tmp_path):
+    header = kit_header.write(tmp_path)
+    header.write_text(header.read_text() + ".lib tt\n")
+    with pytest.raises(ModelError, match="no .lib line"):
+        bench.kit_models(header)
+
+
+def test_combined_set_under_a_folder_named_ngspice_elsewhere_is_read(tmp_path):
+    # only libs.tech/ngspice is the other set, not any folder of that name
+    folder = tmp_path / "ngspice"
+    folder.mkdir()
+    assert bench.kit_models(kit_header.write(folder)).length_bias == pytest.approx(0.0592)
+
+
 # ----------------------------------------------------------------------------
 # Netlist rewrite
 # ----------------------------------------------------------------------------

@@ -197,6 +197,62 @@ def test_zero_state_share_meets_the_slowest_lag(tmp_path, lags_us):
     assert figures["start_pg_v"] == pytest.approx(SUPPLY)
 
 
+# an output 100 exp(-20 us / lag) % under its on state at the end; the lag
+# of 10 % is 20 us / ln 10 = 8.686 us
+@pytest.mark.parametrize("lags_us, late", [((8.6, 4, 4, 4), False), ((4, 4, 4, 8.6), False),
+                                           ((8.8, 4, 4, 4), True), ((4, 4, 4, 8.8), True)])
+def test_zero_state_end_error_limit_of_10_pct(tmp_path, lags_us, late):
+    figures = run_bench("zero_state", toy("toy_zero_state.spice", **_lags(lags_us)), tmp_path)
+    hand = max(100 * math.exp(-20 / lag) for lag in lags_us)
+    assert figures["end_error_pct"] == pytest.approx(hand, abs=0.02)
+    assert (figures["end_error_pct"] > 10) is late
+
+
+# ============================================================================
+# high_state.sp
+# ============================================================================
+
+HIGH_START = SUPPLY / 0.82      # share of the toy's on state with PG at VSS
+
+
+def _holds(lags_us, holds=(0, 0, 0, 0)):
+    params = {f"lag{index}": 1e-6 * value for index, value in enumerate(lags_us)}
+    params.update({f"hold{index}": float(value) for index, value in enumerate(holds)})
+    return params
+
+
+def _high_error_pct(lag_us, hold=0.0):
+    """End error of a toy output that falls from HIGH_START through its lag."""
+    return 100 * abs((HIGH_START - 1) * math.exp(-20 / lag_us) + hold)
+
+
+# the lag of 10 % is 20 us / ln(10 (HIGH_START - 1)) = 8.06 us
+@pytest.mark.parametrize("lags_us, late", [((8.0, 3, 3, 3), False), ((3, 3, 3, 8.0), False),
+                                           ((8.1, 3, 3, 3), True), ((3, 3, 3, 8.1), True)])
+def test_high_state_limit_of_10_pct(tmp_path, lags_us, late):
+    figures = run_bench("high_state", toy("toy_high_state.spice", **_holds(lags_us)), tmp_path)
+    hand = max(_high_error_pct(lag) for lag in lags_us)
+    assert figures["end_error_pct"] == pytest.approx(hand, abs=0.02)
+    assert (figures["end_error_pct"] > 10) is late
+    assert figures["start_pg_v"] == pytest.approx(0, abs=1e-6)
+    assert figures["start_nb_v"] == pytest.approx(SUPPLY)
+
+
+@pytest.mark.parametrize("holds", [(15, 0, 0, 0), (0, 0, 0, 15)])
+def test_latched_high_state_reads_its_share(tmp_path, holds):
+    figures = run_bench("high_state", toy("toy_high_state.spice", **_holds((1, 1, 1, 1), holds)), tmp_path)
+    assert figures["end_error_pct"] == pytest.approx(1500, abs=0.1)
+    assert figures["high_state_output_pct"] == pytest.approx(1600, abs=0.1)
+
+
+# an output that ends 30 % under its on state is worse than one 20 % over it
+@pytest.mark.parametrize("holds", [(-0.3, 0.2, 0, 0), (0.2, 0, 0, -0.3)])
+def test_high_state_error_of_either_sense(tmp_path, holds):
+    figures = run_bench("high_state", toy("toy_high_state.spice", **_holds((1, 1, 1, 1), holds)), tmp_path)
+    assert figures["end_error_pct"] == pytest.approx(30, abs=0.02)
+    assert figures["high_state_output_pct"] == pytest.approx(120, abs=0.02)
+
+
 # ============================================================================
 # line.sp, psrr.sp, supply.sp and mismatch.sp on outputs linear in VDD
 # ============================================================================

@@ -62,9 +62,11 @@ The generators refuse a parameter outside the ranges below with a message that n
 | ptat_bias | pc_tiles | 4 | mim_tile from PC to VDD, 0 to 4 |
 | ptat_bias | pg_tiles | 1 | mim_tile from PG to VDD, 0 to 2 (at most 1 pF) on the schematic; the layout holds 0 or 1 |
 
-### 1.3 Temperature of the xhigh_po body
+### 1.3 Temperature of the xhigh_po body, and the two model sets of the kit
 
-ngspice applies no temperature coefficient to the body of res_xhigh_po, so the resistor is flat over temperature in every plain simulation (google/skywater-pdk issue 169). `python -m oshprim.bench DECK` runs a deck as a signoff command bench and restores it. It copies `$SIGNOFF_NETLIST`, points each xhigh_po instance at a wrapper of the kit device whose body length is scaled by 1 + tc1 (T - 25) + tc2 (T - 25)^2 at `$SIGNOFF_TEMP`, with tc1, tc2 and tnom read from the kit's resistor models in `$SIGNOFF_HEADER`, and runs the deck on that copy. `--flat` also runs the netlist unchanged and prints its figures with the suffix `_flat`, and `--compare CELL` adds the hand figures of `oshprim/passives.py`. Every bench of ptat_bias runs through it.
+Every figure of this project comes from the model set that signoff loads, `libs.tech/combined` of the kit. There the xhigh_po body takes its temperature coefficients from a model, `resbody` with tc1 = -1.47e-3 - 5e-7 rs (rs = 2000 ohm/sq at the typical corner, so tc1 = -2.47e-3) and tc2 = 2.7e-6, and ngspice leaves that model unused on a resistor whose value is an expression, so the body is flat over temperature in a plain simulation with this set (google/skywater-pdk issue 169). `python -m oshprim.bench DECK` runs a deck as a signoff command bench and restores it. It copies `$SIGNOFF_NETLIST`, points each xhigh_po instance at a wrapper of the kit device whose body length is scaled by 1 + tc1 (T - 25) + tc2 (T - 25)^2 at `$SIGNOFF_TEMP`, with tc1, tc2 and tnom read from the kit's resistor models in `$SIGNOFF_HEADER`, and runs the deck on that copy. `--flat` also runs the netlist unchanged and prints its figures with the suffix `_flat`, and `--compare CELL` adds the hand figures of `oshprim/passives.py`. Every bench of ptat_bias runs through it.
+
+The kit's other model set, `libs.tech/ngspice` with the device files of `libs.ref/sky130_fd_pr/spice`, puts tc1 = -1.47e-3 and tc2 = 2.7e-6 on the body as instance parameters, and ngspice applies them. A client simulating ptat_bias with that set sees a weaker slope: 0.710, 1.012 and 1.511 uA at -40, 27 and 125 C (ss, tt and ff), where the set that signoff loads gives 0.660, 0.997 and 1.687 uA (mean of the four outputs at 1.8 V on the schematic, `studies/model_sets/report.md`, written by `studies/model_sets/compare.py`). `oshprim.bench` refuses a header that loads any file of that set, by `.lib` or `.include`, with a message that names the file, because its restoration would count the coefficient twice (`tests/test_bench.py`).
 
 ### 1.4 Extraction of the MIM tile
 
@@ -88,7 +90,7 @@ The cascode gate PC is made by a 0.5 x 20 um diode-connected pfet_01v8_lvt from 
 
 The start-up devices S (on PG) and R (on PC) are switched by the detector node DET. The NMOS K, a quarter of a unit's current on NB, pulls DET down once the core conducts. The pull-up U runs from PC to DET with its gate on NB. In the all-off state PC rests at VDD and NB at 0 V, so U holds DET at VDD and both start-up devices conduct. In the on state NB lies above PC less VTH of U, so U is off and K holds DET at VSS. One mim_tile (0.5 pF) from VDD to DET lifts DET during the supply ramp. A pull-up from VDD with its gate on VSS does not serve. Twelve 0.42 x 20 um devices in series still carry 185 nA at ff, -40 C, 1.98 V, more than K sinks there, and a chain of diodes leaves DET too low to switch the start-up on in the all-off state at ss, -40 C, 1.62 V (`studies/detector_pullup/report.md`).
 
-The units were not stacked in series. The mismatch rows pass with the single 7.5 x 20 um unit, worst -2.06 % against 3 % on the schematic and -1.69 % after extraction, both at ss, -40 C in the signoff run of `make test`, and a 30-sample estimate scatters by about 13 %, so a draw on other seeds is expected well under 3 % too. Two devices in series would almost double the PMOS bank (2605 um2 now), double the gate capacitance on PG and with it the start-up time, and raise the units' VSG by 0.14 V (`studies/mirror_sizing/report.md`), which takes that much off the OTA's output room above the tail node (369 mV at ss, -40 C, 1.62 V in `doc/hand_analysis.md`).
+The units were not stacked in series. The mismatch rows pass with the single 7.5 x 20 um unit, worst -2.06 % against 3 % on the schematic and -1.69 % after extraction, both at ss, -40 C in the signoff run of `make test`. A draw of 300 samples at ss, -40 C gives 1.73 % on the schematic and 1.71 % after extraction, with every sample converged (`studies/mismatch_draw/report.md`). Two devices in series would almost double the PMOS bank (2605 um2 now), double the gate capacitance on PG and with it the start-up time, and raise the units' VSG by 0.14 V (`studies/mirror_sizing/report.md`), which takes that much off the OTA's output room above the tail node (369 mV at ss, -40 C, 1.62 V in `doc/hand_analysis.md`).
 
 The inner nets below keep their names, so that the benches probe them now and the layout labels them later.
 
@@ -107,6 +109,7 @@ The benches of `benches/` run through `python -m oshprim.bench` (section 1.3), w
 |---|---|---|
 | startup | on-state operating point, then VDD ramped from 0 V in 10 us with every node at 0 V, over a 40 us window | startup_time_us, the window's length when an output never holds 90 %; settling_time_us, the time after which every output stays within 10 %, or the window's length; peak_output_pct, the highest output against its on-state current; end_error_pct, the largest output error at the end |
 | zero_state | on-state operating point, then 20 us at full supply from PG and PC at VDD and NB at 0 V | zero_state_output_pct, the least output against its on-state current; end_error_pct |
+| high_state | on-state operating point, then 20 us at full supply from PG and PC at VSS and NB at VDD, every source fully on | end_error_pct, the largest output error at the end; high_state_output_pct, the highest output against its on-state current |
 | dvbe | operating point | dvbe_error_pct, resistor_voltage_error_pct, and the node voltages |
 | line | operating points at 1.62, 1.98 and 1.8 V | line_sensitivity_pct_per_v of the worst output |
 | supply | operating point | supply_current_ua, and output_current_ua once for each output |
