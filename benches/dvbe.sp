@@ -22,8 +22,12 @@ btemp celsius 0 v=temper
 .nodeset v(xdut.e2)={0.611 - 0.00196*(temp_c - 27)} v(xdut.nb)={0.465 - 0.00026*(temp_c - 27)}
 .nodeset v(xdut.tail)={0.236 - 0.0011*(temp_c - 27)} v(xdut.det)=0 v(xdut.outa)={vdd - 0.80}
 
-* figures of a few parts in 1e4 need more than the default tolerance
-.options reltol=1e-6 abstol=1e-15 vntol=1e-8
+* figures of a few parts in 1e4 need more than the default tolerance. reltol
+* is held at 1e-5 with a 1e15 ohm shunt on every node, because the extracted
+* netlist of the 1:7 fault found no operating point at -40 C without the
+* shunt, and at 1e-6 with it; the clean cell's figures move by under 0.001
+* points (studies/tolerance/dvbe.md)
+.options reltol=1e-5 abstol=1e-15 vntol=1e-8 rshunt=1e15
 
 .control
 op

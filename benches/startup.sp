@@ -19,6 +19,11 @@ vout3 out3 0 0.6
 .nodeset v(xdut.e2)={0.611 - 0.00196*(temp_c - 27)} v(xdut.nb)={0.465 - 0.00026*(temp_c - 27)}
 .nodeset v(xdut.tail)={0.236 - 0.0011*(temp_c - 27)} v(xdut.det)=0 v(xdut.outa)={vdd - 0.80}
 
+* Under uic ngspice starts the transient from the node sets, so every node
+* that they name is held at 0 V here; the operating point ignores .ic
+.ic v(xdut.pg)=0 v(xdut.pc)=0 v(xdut.e1)=0 v(xdut.s2)=0 v(xdut.e2)=0 v(xdut.nb)=0
+.ic v(xdut.tail)=0 v(xdut.det)=0 v(xdut.outa)=0
+
 * Gear and a 20 ns step limit, because trapezoidal integration rings on the
 * held output currents
 .options method=gear maxord=2
@@ -164,5 +169,13 @@ echo "window_us = $&window_us"
 echo "settling_time_us = $&settling_time_us"
 echo "peak_output_pct = $&peak_output_pct"
 echo "end_error_pct = $&end_error_pct"
+let start_pg_v = v(xdut.pg)[0]
+let start_pc_v = v(xdut.pc)[0]
+let start_nb_v = v(xdut.nb)[0]
+let start_det_v = v(xdut.det)[0]
+echo "start_pg_v = $&start_pg_v"
+echo "start_pc_v = $&start_pc_v"
+echo "start_nb_v = $&start_nb_v"
+echo "start_det_v = $&start_det_v"
 .endc
 .end

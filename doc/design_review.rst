@@ -301,8 +301,9 @@ named.
      - The fault ``tail_copy_doubled``, on its own extracted layout, clean
        in LVS. It is caught by ``high_state_escape`` at 18 of 27 points
        (4216 % at ff, -40 C, 1.98 V), by ``zero_state_end_error`` at 15 and
-       by ``startup_settling`` at 2 (``signoff sim ... high_state zero_state
-       startup`` on the patched copy). The arithmetic of the decks is held on
+       by ``startup_settling`` at 2 (``signoff sim signoff/ptat_bias.toml
+       high_state zero_state startup`` on a patched copy of 81f480e, K at
+       2.5 um). The arithmetic of the decks is held on
        toy cells in ``tests/test_ptat_bias_benches.py``.
    * - PR-2
      - The OTA's pair with its gates exchanged ends in the same kind of
@@ -310,8 +311,9 @@ named.
        it.
      - The rows of PR-1.
      - The fault ``ota_inputs_swapped``, aimed at ``zero_state_end_error``,
-       which it misses at 27 of 27 points (482 to 3539 %), as do
-       ``high_state_escape`` and ``startup_settling``.
+       which it misses at 27 of 27 points (482 to 3539 %). In the same kind
+       of run on 81f480e ``high_state_escape`` and ``startup_settling``
+       missed at 27 of 27 too.
    * - PR-3
      - The cascode gates on PG instead of PC passed every row.
      - None. The cascodes then run as self-cascodes, which still hold the
@@ -332,6 +334,24 @@ named.
        still well inside 5 %.
      - ``dvbe_error`` and the faults ``pnp_one_to_seven`` and
        ``pnp_one_to_seven_array``.
+   * - PR-6
+     - With the cell biasing the op-amp, the ptat_bias output peaked at 3.08
+       times its final value on the ramp at ss, -40 C, 1.8 V, and the
+       op-amp's tail settled within 10 % only at 12.2 us. After extraction
+       the start-up bench read up to 346.8 % at ss, -40 C, 1.98 V. The kick
+       tile holds DET high on the ramp, and K, one 2.5 um device, sank less
+       than the tile pushes in until the outputs ran past their on state.
+     - K widened from 2.5 to 5 um in its own slot, at no area. After
+       extraction the peak falls to 200.1 % and the latest settling from
+       13.3 to 11.6 us, while the slowest rise to 90 % grows to 11.6 us at
+       ff, 125 C, 1.62 V (limit 20 us). Narrower start-up devices raise the
+       peak. A second K unit reached 177.5 % on the schematic, but its
+       extracted netlist found no operating point at -40 C in several DC
+       benches, so it was not taken.
+     - ``startup_settling`` and the stretch row ``startup_peak`` at every
+       point (table below), and ``studies/startup_overshoot/report.md`` with
+       its script ``run.py``, whose readers are held by
+       ``tests/test_startup_overshoot_study.py``.
    * - PR-7
      - In a 300-sample draw at ss, -40 C on the schematic, sample 200 found
        no operating point at reltol 1e-6, abstol 1e-15 and vntol 1e-8.
@@ -354,10 +374,80 @@ named.
        -1.47e-3 and tc2 = 2.7e-6 on the body instance, which ngspice
        applies.
      - README 1.3 names the model set of every figure and gives what the
-       other set shows (0.711, 1.012 and 1.511 uA at ss, -40 C, tt, 27 C and
-       ff, 125 C, against 0.661, 0.997 and 1.687 uA).
+       other set shows (0.7105, 1.0116 and 1.5113 uA at ss, -40 C, tt, 27 C
+       and ff, 125 C, against 0.6605, 0.9969 and 1.6870 uA).
        ``oshprim.bench`` refuses a header that loads any file of the other
        set, so the coefficient is never counted twice.
      - ``tests/test_bench.py`` (``.lib`` and ``.include`` of the set, alone
        and beside the combined one) and ``studies/model_sets/report.md``,
        written by ``studies/model_sets/compare.py``.
+   * - PR-9
+     - The start-up study found that the ramp did not start from 0 V on the
+       schematic. Under ``uic`` ngspice takes the deck's node sets as
+       initial conditions, so PG, PC and NB began at 1.09, 0.92 and 0.46 V
+       with VDD at 0 V, and the peak read 363 % where a start from 0 V
+       gives 321 % (ss, -40 C, 1.98 V, K at 2.5 um).
+     - The deck holds every node of its node sets at 0 V with ``.ic`` for
+       the ramp, and prints the starting voltages of PG, PC, NB and DET.
+     - ``tests/test_core_analysis.py`` holds each within 50 mV of 0 V on the
+       schematic at tt, 27 C.
+   * - PR-10
+     - With K at 5 um the dvbe deck found no operating point on the
+       extracted 1:7 fault at -40 C, at reltol 1e-6 (tt and ss) and at 1e-5
+       (ss), so the fault ``pnp_one_to_seven`` could not be judged there.
+     - The dvbe deck runs at reltol 1e-5 with a 1e15 ohm shunt on every
+       node (1 fA per volt, at the deck's abstol), and all nine runs of the
+       fault converge. More Newton iterations and gmin steps did not serve.
+       Its figures on the clean cell move by at most 0.00072 points from
+       those at 1e-6, against a limit of 5 %.
+     - ``studies/tolerance/dvbe.md`` and the fault ``pnp_one_to_seven``.
+
+The start-up figures after extraction are given below at every point, as
+``startup_settling`` and ``startup_peak`` of the same run print them, with
+K at 5 um. Each cell holds the settling time and the peak at 1.62, 1.8 and
+1.98 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 40 40
+
+   * - corner
+     - temperature
+     - settling (us)
+     - peak (%)
+   * - ss
+     - -40 C
+     - 11.63, 11.15, 10.73
+     - 167.0, 183.7, 200.1
+   * - ss
+     - 27 C
+     - 6.37, 7.89, 8.24
+     - 108.7, 119.4, 130.4
+   * - ss
+     - 125 C
+     - 8.66, 7.19, 6.16
+     - 100.0, 100.1, 100.1
+   * - tt
+     - -40 C
+     - 11.39, 10.98, 10.63
+     - 163.1, 179.4, 195.6
+   * - tt
+     - 27 C
+     - 6.07, 7.37, 7.87
+     - 106.7, 117.4, 128.3
+   * - tt
+     - 125 C
+     - 9.94, 8.56, 7.18
+     - 100.0, 100.0, 100.0
+   * - ff
+     - -40 C
+     - 11.15, 10.85, 10.57
+     - 158.5, 174.3, 190.0
+   * - ff
+     - 27 C
+     - 5.85, 6.79, 7.55
+     - 103.8, 114.8, 126.2
+   * - ff
+     - 125 C
+     - 11.55, 10.27, 9.03
+     - 100.0, 100.0, 100.0

@@ -142,6 +142,12 @@ def test_startup_time_meets_the_startup_bench(typical, benches):
     assert hand == pytest.approx(benches["startup.startup_time_us"], rel=STARTUP_TOLERANCE)
 
 
+# the hand start-up runs from every node at 0 V, and so must the bench's ramp
+@pytest.mark.parametrize("node", ["pg", "pc", "nb", "det"])
+def test_startup_bench_ramps_from_every_node_at_0_v(benches, node):
+    assert benches[f"startup.start_{node}_v"] == pytest.approx(0, abs=0.05)
+
+
 def test_supply_current_meets_the_supply_bench(typical, benches):
     hand = sum(typical.currents.values()) * 1e6
     assert hand == pytest.approx(benches["supply.supply_current_ua"], rel=SUPPLY_TOLERANCE)

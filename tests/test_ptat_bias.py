@@ -170,7 +170,7 @@ def test_cell_name_of_a_child_is_refused(tmp_path):
 
 
 def test_shorter_nmos_bank_lets_the_kick_tile_set_the_top(plan, monkeypatch):
-    bare = dict(mirror.CELLS["ptat_bias_nmos"], pattern="DPKNABABTBABAND", widths={"K": 2.5, "P": 2.5},
+    bare = dict(mirror.CELLS["ptat_bias_nmos"], pattern="DPKNABABTBABAND", widths={"P": 2.5},
                 nets={key: value for key, value in mirror.CORE_NMOS_NETS.items() if key not in "SR"})
     monkeypatch.setitem(mirror.CELLS, "ptat_bias_nmos", bare)
     shorter = ptat_bias.layout()

@@ -115,7 +115,7 @@ CELLS = {
         "length":   5.0,
         "cascode":  None,
         "pattern":  "DPKNABABTBABANSRD",
-        "widths":   {"K": 2.5, "S": 1.0, "R": 1.0, "P": 2.5},
+        "widths":   {"S": 1.0, "R": 1.0, "P": 2.5},
         "nets":     CORE_NMOS_NETS,
         "centroid": ["AB", "NT"],
     },

@@ -66,7 +66,7 @@ The generators refuse a parameter outside the ranges below with a message that n
 
 Every figure of this project comes from the model set that signoff loads, `libs.tech/combined` of the kit. There the xhigh_po body takes its temperature coefficients from a model, `resbody` with tc1 = -1.47e-3 - 5e-7 rs (rs = 2000 ohm/sq at the typical corner, so tc1 = -2.47e-3) and tc2 = 2.7e-6, and ngspice leaves that model unused on a resistor whose value is an expression, so the body is flat over temperature in a plain simulation with this set (google/skywater-pdk issue 169). `python -m oshprim.bench DECK` runs a deck as a signoff command bench and restores it. It copies `$SIGNOFF_NETLIST`, points each xhigh_po instance at a wrapper of the kit device whose body length is scaled by 1 + tc1 (T - 25) + tc2 (T - 25)^2 at `$SIGNOFF_TEMP`, with tc1, tc2 and tnom read from the kit's resistor models in `$SIGNOFF_HEADER`, and runs the deck on that copy. `--flat` also runs the netlist unchanged and prints its figures with the suffix `_flat`, and `--compare CELL` adds the hand figures of `oshprim/passives.py`. Every bench of ptat_bias runs through it.
 
-The kit's other model set, `libs.tech/ngspice` with the device files of `libs.ref/sky130_fd_pr/spice`, puts tc1 = -1.47e-3 and tc2 = 2.7e-6 on the body as instance parameters, and ngspice applies them. A client simulating ptat_bias with that set sees a weaker slope: 0.710, 1.012 and 1.511 uA at -40, 27 and 125 C (ss, tt and ff), where the set that signoff loads gives 0.660, 0.997 and 1.687 uA (mean of the four outputs at 1.8 V on the schematic, `studies/model_sets/report.md`, written by `studies/model_sets/compare.py`). `oshprim.bench` refuses a header that loads any file of that set, by `.lib` or `.include`, with a message that names the file, because its restoration would count the coefficient twice (`tests/test_bench.py`).
+The kit's other model set, `libs.tech/ngspice` with the device files of `libs.ref/sky130_fd_pr/spice`, puts tc1 = -1.47e-3 and tc2 = 2.7e-6 on the body as instance parameters, and ngspice applies them. A client simulating ptat_bias with that set sees a weaker slope: 0.7105, 1.0116 and 1.5113 uA at -40, 27 and 125 C (ss, tt and ff), where the set that signoff loads gives 0.6605, 0.9969 and 1.6870 uA (mean of the four outputs at 1.8 V on the schematic, `studies/model_sets/report.md`, written by `studies/model_sets/compare.py`). `oshprim.bench` refuses a header that loads any file of that set, by `.lib` or `.include`, with a message that names the file, because its restoration would count the coefficient twice (`tests/test_bench.py`).
 
 ### 1.4 Extraction of the MIM tile
 
@@ -88,7 +88,9 @@ Two matched PMOS sources feed Q1 (one PNP unit, node E1) and the top of R (node 
 
 The cascode gate PC is made by a 0.5 x 20 um diode-connected pfet_01v8_lvt from VDD, fed about a quarter of a unit's current by the sink P on NB. Its VSG tracks that of the units over supply, corner and temperature, so both the source and the cascode of every unit stay saturated from ss, -40 C to ff, 125 C at 1.62 V.
 
-The start-up devices S (on PG) and R (on PC) are switched by the detector node DET. The NMOS K, a quarter of a unit's current on NB, pulls DET down once the core conducts. The pull-up U runs from PC to DET with its gate on NB. In the all-off state PC rests at VDD and NB at 0 V, so U holds DET at VDD and both start-up devices conduct. In the on state NB lies above PC less VTH of U, so U is off and K holds DET at VSS. One mim_tile (0.5 pF) from VDD to DET lifts DET during the supply ramp. A pull-up from VDD with its gate on VSS does not serve. Twelve 0.42 x 20 um devices in series still carry 185 nA at ff, -40 C, 1.98 V, more than K sinks there, and a chain of diodes leaves DET too low to switch the start-up on in the all-off state at ss, -40 C, 1.62 V (`studies/detector_pullup/report.md`).
+The start-up devices S (on PG) and R (on PC) are switched by the detector node DET. The NMOS K, one 5 x 5 um unit on NB that sinks half of the diode N's current, pulls DET down once the core conducts. The pull-up U runs from PC to DET with its gate on NB. In the all-off state PC rests at VDD and NB at 0 V, so U holds DET at VDD and both start-up devices conduct. In the on state NB lies above PC less VTH of U, so U is off and K holds DET at VSS. One mim_tile (0.5 pF) from VDD to DET lifts DET during the supply ramp. A pull-up from VDD with its gate on VSS does not serve. Twelve 0.42 x 20 um devices in series still carry 185 nA at ff, -40 C, 1.98 V, more than K sank there when it was one 2.5 um device, and a chain of diodes leaves DET too low to switch the start-up on in the all-off state at ss, -40 C, 1.62 V (`studies/detector_pullup/report.md`).
+
+K also sets how far the outputs overshoot on a supply ramp. The kick tile holds DET high while VDD rises, so S and R keep PG and PC low until K sinks more than the tile pushes into DET, and by then the sources run past their on-state current. K was widened from 2.5 to 5 um in its own slot, at no area. After extraction this brings the highest output on the 10 us ramp from 346.8 % to 200.1 % of its on-state current and the latest settling within 10 % from 13.3 to 11.6 us (both at ss, -40 C), at the cost of the slowest rise to 90 %, 11.6 us at ff, 125 C, 1.62 V against a limit of 20 us. A second K unit brings the peak under 180 % on the schematic, but its extracted netlist found no operating point at -40 C in several DC benches (`studies/startup_overshoot/report.md`). Narrower start-up devices raise the peak.
 
 The units were not stacked in series. The mismatch rows pass with the single 7.5 x 20 um unit, worst -2.06 % against 3 % on the schematic and -1.69 % after extraction, both at ss, -40 C in the signoff run of `make test`. A draw of 300 samples at ss, -40 C gives 1.73 % on the schematic and 1.71 % after extraction, with every sample converged (`studies/mismatch_draw/report.md`). Two devices in series would almost double the PMOS bank (2605 um2 now), double the gate capacitance on PG and with it the start-up time, and raise the units' VSG by 0.14 V (`studies/mirror_sizing/report.md`), which takes that much off the OTA's output room above the tail node (369 mV at ss, -40 C, 1.62 V in `doc/hand_analysis.md`).
 
@@ -103,7 +105,7 @@ The inner nets below keep their names, so that the benches probe them now and th
 | PC | cascode gate line |
 | NB | tail bias line, read by the detector |
 
-The benches of `benches/` run through `python -m oshprim.bench` (section 1.3), which also passes the temperature to the node sets. The node sets follow the supply and temperature, so that an operating point does not land in the state with PG near VSS. With `--rails` a run fails when any node of the cell that the deck writes with `print all > rails*.txt` lies outside the supply, so a false operating point is never a figure. Every transient uses Gear integration with a 20 ns step limit, and the decks whose figures differ by parts in 1e4 (dvbe, line, supply, mismatch, psrr, compliance and stability) set their own tighter tolerances. Mismatch and compliance run at reltol 1e-5 and the rest at 1e-6. At 1e-6 the extracted netlist found no operating point in 7 of 30 mismatch samples at ss, -40 C, while every sample converged at 1e-5 and the deviations at 1e-4 to 1e-6 agree with it to one step of the sixth digit (`studies/tolerance/report.md`). The benches are listed below.
+The benches of `benches/` run through `python -m oshprim.bench` (section 1.3), which also passes the temperature to the node sets. The node sets follow the supply and temperature, so that an operating point does not land in the state with PG near VSS. With `--rails` a run fails when any node of the cell that the deck writes with `print all > rails*.txt` lies outside the supply, so a false operating point is never a figure. Every transient uses Gear integration with a 20 ns step limit, and the decks whose figures differ by parts in 1e4 (dvbe, line, supply, mismatch, psrr, compliance and stability) set their own tighter tolerances. Mismatch, compliance and dvbe run at reltol 1e-5 (dvbe with a 1e15 ohm shunt on every node, rshunt) and the rest at 1e-6. At 1e-6 the extracted netlist found no operating point in 7 of 30 mismatch samples at ss, -40 C, while every sample converged at 1e-5 and the deviations at 1e-4 to 1e-6 agree with it to one step of the sixth digit (`studies/tolerance/report.md`). The dvbe deck found none at -40 C on the extracted 1:7 fault without the shunt, and its figures with it lie within 0.001 points of those at 1e-6 on the clean cell (`studies/tolerance/dvbe.md`). The benches are listed below.
 
 | bench | method | prints |
 |---|---|---|
