@@ -275,9 +275,9 @@ mutations, each through ``signoff run --only spec``, a 300-sample mismatch
 draw, the benches at the crossings of MOS and resistor corners, and the cell
 biasing a public two-stage op-amp. Their findings are listed below with the
 fix and the test or run that covers each. The figures after extraction come
-from ``signoff run signoff/ptat_bias.toml -v`` on the commit that adds this
-section (SIGNOFF PASS, spec 35 of 35, faults 10 of 10), unless another run is
-named.
+from ``signoff run signoff/ptat_bias.toml -v`` on commit ca129fb, which
+takes K at 5 um (SIGNOFF PASS, spec 35 of 35, faults 10 of 10), unless
+another run is named.
 
 .. list-table::
    :header-rows: 1

@@ -90,7 +90,7 @@ The cascode gate PC is made by a 0.5 x 20 um diode-connected pfet_01v8_lvt from 
 
 The start-up devices S (on PG) and R (on PC) are switched by the detector node DET. The NMOS K, one 5 x 5 um unit on NB that sinks half of the diode N's current, pulls DET down once the core conducts. The pull-up U runs from PC to DET with its gate on NB. In the all-off state PC rests at VDD and NB at 0 V, so U holds DET at VDD and both start-up devices conduct. In the on state NB lies above PC less VTH of U, so U is off and K holds DET at VSS. One mim_tile (0.5 pF) from VDD to DET lifts DET during the supply ramp. A pull-up from VDD with its gate on VSS does not serve. Twelve 0.42 x 20 um devices in series still carry 185 nA at ff, -40 C, 1.98 V, more than K sank there when it was one 2.5 um device, and a chain of diodes leaves DET too low to switch the start-up on in the all-off state at ss, -40 C, 1.62 V (`studies/detector_pullup/report.md`).
 
-K also sets how far the outputs overshoot on a supply ramp. The kick tile holds DET high while VDD rises, so S and R keep PG and PC low until K sinks more than the tile pushes into DET, and by then the sources run past their on-state current. K was widened from 2.5 to 5 um in its own slot, at no area. After extraction this brings the highest output on the 10 us ramp from 346.8 % to 200.1 % of its on-state current and the latest settling within 10 % from 13.3 to 11.6 us (both at ss, -40 C), at the cost of the slowest rise to 90 %, 11.6 us at ff, 125 C, 1.62 V against a limit of 20 us. A second K unit brings the peak under 180 % on the schematic, but its extracted netlist found no operating point at -40 C in several DC benches (`studies/startup_overshoot/report.md`). Narrower start-up devices raise the peak.
+K also sets how far the outputs overshoot on a supply ramp. The kick tile holds DET high while VDD rises, so S and R keep PG and PC low until K sinks more than the tile pushes into DET, and by then the sources run past their on-state current. K was widened from 2.5 to 5 um in its own slot, at no area. After extraction (`signoff run signoff/ptat_bias.toml -v` on commit ca129fb against a clone of 81f480e) this brings the highest output on the 10 us ramp from 346.8 % to 200.1 % of its on-state current and the latest settling within 10 % from 13.3 to 11.6 us (both at ss, -40 C), at the cost of the slowest rise to 90 %, 11.6 us at ff, 125 C, 1.62 V against a limit of 20 us. A second K unit brings the peak under 180 % on the schematic, but its extracted netlist found no operating point at -40 C in several DC benches (`studies/startup_overshoot/report.md`). Narrower start-up devices raise the peak.
 
 The units were not stacked in series. The mismatch rows pass with the single 7.5 x 20 um unit, worst -2.06 % against 3 % on the schematic and -1.69 % after extraction, both at ss, -40 C in the signoff run of `make test`. A draw of 300 samples at ss, -40 C gives 1.73 % on the schematic and 1.71 % after extraction, with every sample converged (`studies/mismatch_draw/report.md`). Two devices in series would almost double the PMOS bank (2605 um2 now), double the gate capacitance on PG and with it the start-up time, and raise the units' VSG by 0.14 V (`studies/mirror_sizing/report.md`), which takes that much off the OTA's output room above the tail node (369 mV at ss, -40 C, 1.62 V in `doc/hand_analysis.md`).
 

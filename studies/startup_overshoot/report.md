@@ -148,7 +148,7 @@ The following were not run. No variant was extracted, so the figures are those o
 
 K at 5 um in its own slot (variant k5) was taken into ptat_bias. The two-unit variant k10 was built and extracted in `/work/main` and run through `signoff run signoff/ptat_bias.toml -v`, where the spec ended in error. After extraction its DC benches found no operating point at -40 C in several runs: dvbe, supply, psrr and stability at ss, line at three points, and 27 of 270 mismatch samples at tt, whose Newton iterations overflowed in the xhigh_po body expression. The schematic of the same variant converged everywhere (section 5), so the failure belongs to the extracted netlist and was not studied further.
 
-The start-up bench was also changed after the runs above. It now holds every node of its node sets at 0 V for the ramp (section 3), so its schematic figures start from the state that the deck describes. On the extracted netlists the change moved no start-up figure of the drawn cell past rounding. The table below gives the start-up rows of the extracted cell as drawn before and with K at 5 um, both with the changed bench, from `signoff sim signoff/ptat_bias.toml startup` in a clone of 81f480e and from the sign-off run of the commit that takes K at 5 um.
+The start-up bench was also changed after the runs above. It now holds every node of its node sets at 0 V for the ramp (section 3), so its schematic figures start from the state that the deck describes. On the extracted netlists the change moved no start-up figure of the drawn cell past rounding. The table below gives the start-up rows of the extracted cell as drawn before and with K at 5 um, both with the changed bench, from `signoff sim signoff/ptat_bias.toml startup` in a clone of 81f480e and from `signoff run signoff/ptat_bias.toml -v` on commit ca129fb, which takes K at 5 um.
 
 | row | K 2.5 um, extracted | K 5 um, extracted | limit |
 |---|---|---|---|
