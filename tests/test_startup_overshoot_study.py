@@ -348,6 +348,15 @@ def test_outline_reads_the_cell_box(monkeypatch, tmp_path):
         study.outline("baseline", "ptat_bias")
 
 
+def test_outline_refuses_a_gds_without_its_cell(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "SCRATCH", tmp_path)
+    _gds(tmp_path, "ptat_bias_nmos", 12.5, 30.25)
+    folder = tmp_path / "baseline" / "build/gds"
+    (folder / "ptat_bias_nmos.gds").rename(folder / "ptat_bias.gds")
+    with pytest.raises(SystemExit, match="holds no cell ptat_bias"):
+        study.outline("baseline", "ptat_bias")
+
+
 def test_unknown_variant_is_refused(capsys):
     assert study.main(["baseline", "k20"]) == 2
     assert "no variant named k20" in capsys.readouterr().err

@@ -4,7 +4,6 @@
 
 import argparse
 import csv
-import hashlib
 import math
 import re
 import shutil
@@ -12,14 +11,16 @@ import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
-from oshprim import spice
+from oshprim import gds, spice
 
 MAIN    = Path(__file__).resolve().parents[2]
 SCRATCH = Path("/tmp/overshoot")
 CONFIG  = "signoff/ptat_bias.toml"
 CORES   = 3
+
+# the figures of report.md come from this commit, which still holds K at
+# 2.5 um and the start-up deck without its .ic line
+COMMIT  = "81f480e"
 
 STATE_BENCHES = ["startup", "zero_state", "high_state"]
 ALL_BENCHES   = ["startup", "zero_state", "high_state", "dvbe", "supply", "line", "mismatch", "psrr",
@@ -102,21 +103,13 @@ def edit_cells(path, name):
 
 
 def snapshot():
-    """One copy of the commit and the working tree, so that every variant starts from the same files."""
+    """One clone of COMMIT, so that every variant starts from the same files."""
     folder = SCRATCH / "source"
     shutil.rmtree(folder, ignore_errors=True)
     SCRATCH.mkdir(parents=True, exist_ok=True)
     subprocess.run(["git", "clone", "-q", str(MAIN), str(folder)], check=True)
-    subprocess.run(["rsync", "-a", "--exclude", "build", "--exclude", ".venv", "--exclude", ".git",
-                    f"{MAIN}/", f"{folder}/"], check=True)
-
-    head = run(["git", "rev-parse", "--short", "HEAD"], folder).stdout.strip()
-    status = run(["git", "status", "--short"], folder).stdout
-    untracked = run(["git", "ls-files", "--others", "--exclude-standard"], folder).stdout.split()
-    digest = hashlib.sha256(run(["git", "diff", "HEAD"], folder).stdout.encode())
-    for path in sorted(untracked):
-        digest.update(path.encode() + (folder / path).read_bytes())
-    return {"head": head, "status": status, "tree": digest.hexdigest()[:12]}
+    subprocess.run(["git", "checkout", "-q", COMMIT], cwd=folder, check=True)
+    return {"head": run(["git", "rev-parse", "--short", "HEAD"], folder).stdout.strip()}
 
 
 def prepare(name):
@@ -306,11 +299,11 @@ def mechanism(wave):
 # ----------------------------------------------------------------------------
 def outline(name, cell):
     path = SCRATCH / name / "build/gds" / f"{cell}.gds"
-    if not path.exists():
-        raise SystemExit(f"run.py: no {path}")
-    layout = db.Layout()
-    layout.read(str(path))
-    box = layout.cell(cell).dbbox()
+    layout = gds.read(path, SystemExit)
+    top = layout.cell(cell)
+    if top is None:
+        raise SystemExit(f"run.py: {path} holds no cell {cell}")
+    box = top.dbbox()
     return box.width(), box.height()
 
 
@@ -426,9 +419,7 @@ def main(argv=None):
         return 2
 
     source = snapshot()
-    out = ["# Start-up overshoot variants\n",
-           f"Commit {source['head']} with the working tree of {MAIN} copied over it (digest {source['tree']}). "
-           "Files that differ from the commit:\n", "```", source["status"].rstrip(), "```\n"]
+    out = ["# Start-up overshoot variants\n", f"Commit {source['head']} of {MAIN}.\n"]
 
     states, full, waves, prepared = {}, {}, {}, {}
     for name in args.variants:

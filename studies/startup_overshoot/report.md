@@ -128,7 +128,7 @@ The change that meets the 200 % aim is the second K unit, which costs one 5.87 u
 
 ## 8. Runs
 
-Every figure on this page is reproduced by the command below, run from the top of the checkout. It clones the checkout and copies its working tree once into `/tmp/overshoot/source`, makes one copy per variant with the edit of `oshprim/layout/mirror.py`, runs `.venv/bin/python -m oshprim.views --out build` there, and writes its tables to `/tmp/overshoot/tables.md`. The whole run takes about 15 minutes on three cores.
+Every figure of sections 2 to 6 is reproduced by the command below, run from the top of the checkout. It clones commit 81f480e of the checkout into `/tmp/overshoot/source`, makes one copy per variant with the edit of `oshprim/layout/mirror.py`, runs `.venv/bin/python -m oshprim.views --out build` there, and writes its tables to `/tmp/overshoot/tables.md`. The whole run takes about 15 minutes on three cores.
 
 ```
 .venv/bin/python studies/startup_overshoot/run.py
