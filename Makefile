@@ -26,6 +26,7 @@ $(VENV)/done: pyproject.toml
 # ----------------------------------------------------------------------------
 views: $(VENV)/done
 	$(PYTHON) -m oshprim.views --out build
+	$(PYTHON) -m oshprim.symbol --out build/symbols --ports build/spice/ptat_bias.spice
 	signoff extract $(CONFIG)
 
 RINGED := guard_ring pnp_array resistor_array resistor_pair mim_tile mim_tile_2x2 mirror mirror_nmos \
