@@ -177,5 +177,15 @@ echo "start_pg_v = $&start_pg_v"
 echo "start_pc_v = $&start_pc_v"
 echo "start_nb_v = $&start_nb_v"
 echo "start_det_v = $&start_det_v"
+
+* waveform of the datasheet's plot, written after every figure; the on-state
+* columns hold the same six-digit copies that the readings above use
+let on_state0 = 0 * time + $on0
+let on_state1 = 0 * time + $on1
+let on_state2 = 0 * time + $on2
+let on_state3 = 0 * time + $on3
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vdd) i(vout0) i(vout1) i(vout2) i(vout3) on_state0 on_state1 on_state2 on_state3
 .endc
 .end

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from cases import kit_header, signoff_sim
-from oshprim import analysis, bench, mos, views
+from oshprim import analysis, bench, datasheet, mos, views
 from oshprim.layout import mirror
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -185,6 +185,16 @@ def test_latched_high_output_reads_the_window(tmp_path):
     assert figures["startup_time_us"] < 12
 
 
+@pytest.mark.parametrize("lags_us", [(4, 1.5, 2, 3), (30, 30, 30, 30)])
+def test_waveform_file_gives_the_printed_rise(tmp_path, lags_us):
+    figures = run_bench("startup", toy("toy_startup.spice", **_lags(lags_us)), tmp_path)
+    wave = datasheet.read_waveform(tmp_path / "startup" / datasheet.WAVEFORM)
+    assert 1e6 * datasheet.rise_time(wave) == pytest.approx(figures["startup_time_us"], abs=1e-4)
+    assert wave.on_states == pytest.approx([1e-6 * current for current in TOY_UA], rel=1e-5)
+    assert wave.time[-1] == pytest.approx(1e-6 * WINDOW)
+    assert wave.supply[-1] == pytest.approx(SUPPLY)
+
+
 # ============================================================================
 # zero_state.sp
 # ============================================================================
@@ -336,6 +346,39 @@ def test_dvbe_figures_meet_the_toy_voltages(tmp_path, temp, dvbe_pct, across_pct
 
 
 # ============================================================================
+# unused_output.sp
+# ============================================================================
+
+TOY_HELD3_UA = 1.2      # IOUT3 of toy_unused.spice
+TOY_OPEN_V   = SUPPLY   # where an open IOUT3 of the toy settles
+
+
+def _pulls(values):
+    return {f"pull{index}": value for index, value in enumerate(values)}
+
+
+# the largest pull first or last, and of either sign
+@pytest.mark.parametrize("pulls", [(-0.02, 0.01, 0.005), (0.005, 0.01, -0.02), (0.02, -0.01, 0.005),
+                                   (0.005, -0.01, 0.02)])
+def test_unused_output_shift_meets_the_largest_pull(tmp_path, pulls):
+    figures = run_bench("unused_output", toy("toy_unused.spice", **_pulls(pulls)), tmp_path)
+    largest = max(pulls, key=abs)
+    assert figures["open_shift_pct"] == pytest.approx(100 * largest * (TOY_OPEN_V - 0.6), abs=1e-3)
+    assert figures["tied_shift_pct"] == pytest.approx(100 * largest * -0.6, abs=1e-3)
+    assert figures["open_output_v"] == pytest.approx(TOY_OPEN_V, abs=0.01)
+
+
+def test_unused_output_supply_change_meets_the_branches(tmp_path):
+    pulls = (0.01, -0.02, 0.005)
+    figures = run_bench("unused_output", toy("toy_unused.spice", **_pulls(pulls)), tmp_path)
+    others = sum(current * pull for current, pull in zip(TOY_UA, pulls))
+    assert figures["held_supply_ua"] == pytest.approx(sum(TOY_UA[:3]) + TOY_HELD3_UA + 3.0, rel=1e-5)
+    assert figures["open_supply_change_ua"] == pytest.approx(others * (TOY_OPEN_V - 0.6) - TOY_HELD3_UA, abs=1e-4)
+    assert figures["tied_supply_change_ua"] == pytest.approx(others * -0.6, abs=1e-4)
+    assert figures["tied_output3_ua"] == pytest.approx(TOY_HELD3_UA, rel=1e-4)
+
+
+# ============================================================================
 # Schematic at tt and 27 C against second simulations
 # ============================================================================
 
@@ -380,3 +423,20 @@ def test_output_mismatch_meets_the_pelgrom_estimate(tmp_path):
     # this bias, and 30 samples leave each sigma about 13 % uncertain.
     sampled = math.sqrt(sum(figures[f"output{index}_deviation_pct"] ** 2 for index in range(4)) / 4)
     assert 0.5 < sampled / hand < 1.3, (figures, hand)
+
+
+def test_unused_output_meets_the_supply_bench(tmp_path):
+    printed = signoff_sim.run(["unused_output", "supply"], schematic=True, temps=[27], folder=tmp_path)
+    unused = signoff_sim.at_supply(printed["unused_output"])[27.0]
+    supply = signoff_sim.at_supply(printed["supply"])[27.0]
+
+    # the reference case is the supply bench at a looser reltol
+    assert unused["held_supply_ua"] == pytest.approx(supply["supply_current_ua"], rel=1e-4)
+
+    # an open output stops its own current and moves nothing else, so the
+    # supply falls by that current, about 1 uA
+    assert 0.9 < unused["held_output3_ua"] < 1.1
+    assert unused["open_supply_change_ua"] == pytest.approx(-unused["held_output3_ua"], rel=0.01)
+    assert unused["open_output_v"] == pytest.approx(SUPPLY, abs=0.01)
+    assert abs(unused["tied_supply_change_ua"]) < 0.01
+    assert unused["tied_output3_ua"] == pytest.approx(unused["held_output3_ua"], rel=0.01)
