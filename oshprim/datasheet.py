@@ -28,6 +28,7 @@ WAVEFORM        = "startup_wave.txt"
 WAVE_COLUMNS    = ("time", "v(vdd)", "i(vout0)", "i(vout1)", "i(vout2)", "i(vout3)",
                    "on_state0", "on_state1", "on_state2", "on_state3")
 RISE_SHARE      = 0.9
+BELOW_ZERO      = 0.4      # share of the on state drawn under zero
 
 OUTPUTS         = 4
 MISMATCH_ROWS   = tuple(f"output{index}_mismatch" for index in range(OUTPUTS))
@@ -387,6 +388,19 @@ def plot_startup(pyplot, point, printed, wave, path, run):
     axes.set_xlabel("time (us)")
     axes.set_ylabel("output current (uA)")
     axes.grid(True, color="#dddddd")
+
+    # While VDD is still under the held 0.6 V the outputs' drain junctions
+    # conduct into the cell; that spike would flatten the rise, so it is
+    # left off the scale and its lowest value written on the plot.
+    highest = max(max(current) for current in wave.outputs)
+    bottom = -BELOW_ZERO * 1e6 * max(wave.on_states)
+    axes.set_ylim(bottom, 1.1e6 * highest)
+    lowest = min(min(current) for current in wave.outputs)
+    if 1e6 * lowest < bottom:
+        index = min(range(OUTPUTS), key=lambda output: min(wave.outputs[output]))
+        at = 1e6 * wave.time[wave.outputs[index].index(lowest)]
+        axes.text(0.98, 0.04, f"off the scale: lowest {1e6 * lowest:.1f} uA at {at:.2f} us",
+                  transform=axes.transAxes, ha="right", fontsize=7, color="#505050")
 
     supply = axes.twinx()
     supply.plot(time, wave.supply, color="#404040", linestyle="--", linewidth=0.8, label="VDD")

@@ -117,6 +117,18 @@ def test_waveform_that_disagrees_with_the_figure_fails(tmp_path):
         build(root, tmp_path / "doc")
 
 
+def test_spike_below_zero_is_drawn_off_the_scale(tmp_path):
+    root = datasheet_run.write(tmp_path / "run")
+    path = root / "spec" / "startup" / "tt_temp_27_vdd_1.62" / "restored" / "startup_wave.txt"
+    lines = path.read_text().splitlines()
+    words = lines[1].split()
+    words[2:6] = ["-1.26e-04"] * 4
+    lines[1] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    build(root, tmp_path / "doc")
+    assert (tmp_path / "doc" / "ptat_bias_startup.png").stat().st_size > 0
+
+
 def test_missing_waveform_fails(tmp_path):
     root = datasheet_run.write(tmp_path / "run")
     (root / "spec" / "startup" / "tt_temp_27_vdd_1.62" / "restored" / "startup_wave.txt").unlink()
