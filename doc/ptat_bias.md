@@ -29,7 +29,7 @@ The ports are listed below. Each output sources its current out of the cell, fro
 
 ## 3. Conditions of use
 
-The cell is specified and signed off over the conditions below. Nothing outside them was simulated.
+The cell is specified and signed off over the conditions below, and the run of this datasheet simulated nothing outside them.
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
