@@ -7,7 +7,7 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/ptat_bias.toml
 
-.PHONY: all views check-rings picture test clean
+.PHONY: all views lef check-rings check-lef picture test clean
 
 all: views
 	signoff run $(CONFIG)
@@ -38,6 +38,15 @@ check-rings: $(VENV)/done
 	done
 
 # ----------------------------------------------------------------------------
+# Committed LEF abstract, renewed from the one that make views wrote
+# ----------------------------------------------------------------------------
+lef: views
+	cp build/lef/ptat_bias.lef lef/ptat_bias.lef
+
+check-lef: $(VENV)/done
+	$(PYTHON) -m oshprim.checks.lef lef/ptat_bias.lef build/gds/ptat_bias.gds --cell ptat_bias
+
+# ----------------------------------------------------------------------------
 # Picture of the layout, committed in doc/ (name the run: make picture RUN=...)
 # ----------------------------------------------------------------------------
 RUN ?= make views
@@ -52,6 +61,7 @@ picture: views
 test: views
 	$(PYTHON) -m pytest -q
 	$(MAKE) --no-print-directory check-rings
+	$(MAKE) --no-print-directory check-lef
 	signoff run $(CONFIG)
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending

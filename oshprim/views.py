@@ -6,6 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from oshprim import lef
 from oshprim.layout import guard_ring, magic, mim_tile, mirror, pnp_array, ptat_bias, resistor_array
 
 PRIMITIVES = {
@@ -22,6 +23,9 @@ CELLS = {cell: module for name, module in PRIMITIVES.items() for cell in getattr
 
 # cells drawn so far only as a schematic
 SCHEMATICS = {}
+
+# cells that ship a LEF abstract, written into build/lef
+ABSTRACTS = ("ptat_bias",)
 
 
 def build(cell, out_dir):
@@ -47,10 +51,13 @@ def main(argv=None):
     for name in names:
         try:
             gds = build(name, Path(args.out))
+            abstract = lef.write(name, args.out) if name in ABSTRACTS else None
         except (ValueError, magic.MagicError) as error:
             print(f"views: {name}: {error}", file=sys.stderr)
             return 1
         print(f"views: {name}: {gds}")
+        if abstract:
+            print(f"views: {name}: {abstract}")
     return 0
 
 

@@ -49,10 +49,18 @@ def paint(rect, *layers):
     return [rect.box()] + [f"paint {layer}" for layer in layers]
 
 
-def label(rect, text, layer, port=None):
+def label(rect, text, layer, port=None, direction=None, use=None):
+    """Direction and use are Magic's port class and use, which lef write
+    gives as the pin's DIRECTION and USE."""
     lines = [rect.box(), f"label {text} c {layer}"]
     if port is not None:
         lines += [f"port make {port}"]
+        if direction is not None:
+            lines += [f"port class {direction}"]
+        if use is not None:
+            lines += [f"port use {use}"]
+    elif direction is not None or use is not None:
+        raise ValueError(f"label {text}: a direction or use needs a port number")
     return lines
 
 
@@ -101,6 +109,18 @@ def run(lines, work_dir, name):
 # ----------------------------------------------------------------------------
 # One cell's views
 # ----------------------------------------------------------------------------
+# Every cell drawn in the session is saved, the kit devices that gencell
+# placed among them, so that the .mag views load whole. The kit's own cells
+# are left unmodified and so are not written.
+SAVE_DRAWN = [
+    "set drawn {}",
+    "foreach name [cellname list allcells] {",
+    "    if {\"modified\" in [cellname flags $name]} { lappend drawn $name }",
+    "}",
+    "writeall force {*}$drawn",
+]
+
+
 def build(out_dir, cell, spice, drawing):
     """Writes the cell's SPICE, .mag and GDS under out_dir and returns the GDS path."""
     out_dir = Path(out_dir)
@@ -109,6 +129,7 @@ def build(out_dir, cell, spice, drawing):
     (out_dir / "spice" / f"{cell}.spice").write_text(spice)
     gds = (out_dir / "gds" / f"{cell}.gds").resolve()
     lines = ["drc off", f"load {cell} -silent", "box values 0 0 0 0", *drawing,
-             "select top cell", f"cd {(out_dir / 'mag').resolve()}", f"save {cell}", f"gds write {gds}"]
+             "select top cell", f"cd {(out_dir / 'mag').resolve()}", *SAVE_DRAWN, f"gds write {gds}"]
     run(lines, out_dir / "magic", cell)
     return out_dir / "gds" / f"{cell}.gds"
+

@@ -34,6 +34,16 @@ LABELLED = (*PROBED, "DET", "OUTA", "TAIL")
 PORTS  = ("VDD", "VSS", "IOUT0", "IOUT1", "IOUT2", "IOUT3")
 OUTPUTS = ("IOUT0", "IOUT1", "IOUT2", "IOUT3")
 
+# Magic's port class and use of each port, the DIRECTION and USE of its LEF pin
+PORT_KINDS = {
+    "VDD":   ("inout",  "power"),
+    "VSS":   ("inout",  "ground"),
+    "IOUT0": ("output", "analog"),
+    "IOUT1": ("output", "analog"),
+    "IOUT2": ("output", "analog"),
+    "IOUT3": ("output", "analog"),
+}
+
 # ----------------------------------------------------------------------------
 # Wiring, um
 # ----------------------------------------------------------------------------
@@ -423,7 +433,7 @@ def tcl(params=None, cell="ptat_bias"):
         lines += paint(rect, layer)
     for number, net in enumerate(PORTS, start=1):
         layer, rect = plan.pins[net]
-        lines += label(rect, net, layer, number)
+        lines += label(rect, net, layer, number, *PORT_KINDS[net])
     for net in LABELLED:
         layer, rect = plan.pins[net]
         lines += label(rect, net, layer)
