@@ -33,8 +33,10 @@ PIN_KINDS = {
     },
 }
 
-# the placed primitive whose metal4 and capm a router must never reach
-TILE = "mim_tile"
+# Layers closed to a router over the whole outline but for each pin and its
+# lane to the nearest edge, and the layers left open over the cell
+CLOSED = ("li1", "met1", "met2", "met3", "met4")
+OPEN   = ("met5",)
 
 
 class CheckError(Exception):
@@ -55,33 +57,27 @@ def area(found, dbu):
     return found.area() * dbu * dbu
 
 
+def largest(found, dbu):
+    """The area of found and its largest piece, or None if it is empty."""
+    found = found.merged()
+    if found.is_empty():
+        return None
+    piece = max(found.each(), key=lambda polygon: polygon.area())
+    return (f"{area(found, dbu):.3f} um2", f"the largest piece {piece.area() * dbu * dbu:.3f} um2 "
+            f"at {piece.bbox().to_dtype(dbu)}")
+
+
 def left_out(found, cover, dbu):
     """What of found lies outside cover, with its largest piece, or None."""
-    left = (found - cover).merged()
-    if left.is_empty():
-        return None
-    largest = max(left.each(), key=lambda polygon: polygon.area())
-    return (f"{area(left, dbu):.3f} um2", f"the largest piece {largest.area() * dbu * dbu:.3f} um2 "
-            f"at {largest.bbox().to_dtype(dbu)}")
+    return largest(found - cover, dbu)
 
 
-def drawn(top, layer_pair, tile=None):
-    """Merged shapes of one GDS layer in the cell, or only in each placed tile."""
-    layout = top.layout()
-    index = layout.find_layer(*layer_pair)
+def drawn(top, layer_pair):
+    """Merged shapes of one GDS layer in the cell."""
+    index = top.layout().find_layer(*layer_pair)
     if index is None:
         return db.Region()
-    if tile is None:
-        return db.Region(top.begin_shapes_rec(index)).merged()
-    inner = layout.cell(tile)
-    own = db.Region(inner.begin_shapes_rec(index))
-    found = db.Region()
-    placed = top.begin_instances_rec()
-    placed.targets = [inner.cell_index()]
-    while not placed.at_end():
-        found += own.transformed(placed.trans() * placed.inst_trans())
-        placed.next()
-    return found.merged()
+    return db.Region(top.begin_shapes_rec(index)).merged()
 
 
 def pins_on(macro, layer, dbu):
@@ -107,13 +103,58 @@ def pin_kinds(macro, kinds):
     return problems
 
 
-def free_layers(macro, metal, dbu):
-    """A routing layer on which the cell draws nothing carries no OBS."""
+def open_layers(macro, metal, dbu):
+    """A layer left open over the cell carries no OBS and no drawn metal."""
     problems = []
-    for layer, found in metal.items():
+    for layer in OPEN:
         blocked = obstructed(macro, layer, dbu)
-        if found.is_empty() and not blocked.is_empty():
-            problems.append(f"{layer}: the cell draws none, yet OBS blocks {area(blocked, dbu):.3f} um2")
+        if not blocked.is_empty():
+            problems.append(f"{layer}: OBS blocks {area(blocked, dbu):.3f} um2 of a layer left open over the cell")
+        if not metal.get(layer, db.Region()).is_empty():
+            problems.append(f"{layer}: the cell draws {area(metal[layer], dbu):.3f} um2 on a layer left open over it")
+    return problems
+
+
+def channels(macro):
+    """Each pin shape on a closed layer with its nearest edge and open
+    rectangles, or the problem of a pin outside the outline."""
+    found, problems = [], []
+    for pin in macro.pins.values():
+        for layer, rects in pin.shapes.items():
+            if layer not in CLOSED:
+                continue
+            for rect in rects:
+                try:
+                    edge, opened = lef.channel(rect, macro.outline, lef.LANE[layer])
+                except ValueError:
+                    problems.append(f"PIN {pin.name}: {layer} shape {rect} reaches outside the SIZE box")
+                    continue
+                found.append((pin.name, layer, rect, edge, opened))
+    return found, problems
+
+
+def closed_layers(macro, dbu):
+    """Each closed layer is under OBS over the whole outline but for the pin channels."""
+    found, problems = channels(macro)
+    outline = region([macro.outline], dbu)
+    for layer in CLOSED:
+        opened = region([piece for _, on, _, _, pieces in found if on == layer for piece in pieces], dbu)
+        left = left_out(outline - opened, obstructed(macro, layer, dbu), dbu)
+        if left:
+            problems.append(f"{layer}: {left[0]} of the outline outside the pin channels under no OBS, {left[1]}")
+    return problems
+
+
+def channels_open(macro, dbu):
+    """No OBS of its layer lies in the lane from a pin out to the nearest edge.
+    A pin outside the outline is left to closed_layers."""
+    found, _ = channels(macro)
+    problems = []
+    for name, layer, rect, edge, pieces in found:
+        lane = region(pieces, dbu) - region([rect], dbu)
+        blocked = largest(lane & obstructed(macro, layer, dbu), dbu)
+        if blocked:
+            problems.append(f"PIN {name}: {blocked[0]} of its {layer} lane to the {edge} edge under OBS, {blocked[1]}")
     return problems
 
 
@@ -125,19 +166,6 @@ def pins_blocked(macro, dbu):
             under = region(rects, dbu) & obstructed(macro, layer, dbu)
             if not under.is_empty():
                 problems.append(f"PIN {pin.name}: {area(under, dbu):.3f} um2 under {layer} OBS")
-    return problems
-
-
-def tiles_blocked(macro, wanted, dbu):
-    """Each (layer, name, region) of the MIM tiles lies under OBS of that layer."""
-    problems = []
-    for layer, name, found in wanted:
-        if found.is_empty():
-            problems.append(f"no {name} found in the MIM tiles")
-            continue
-        left = left_out(found, obstructed(macro, layer, dbu), dbu)
-        if left:
-            problems.append(f"{left[0]} of the tiles' {name} outside {layer} OBS, {left[1]}")
     return problems
 
 
@@ -176,17 +204,12 @@ def examine(lef_path, gds_path, cell):
     top = layout.cell(cell)
     if top is None:
         raise CheckError(f"no cell {cell} in {gds_path}")
-    if layout.cell(TILE) is None:
-        raise CheckError(f"no {TILE} placed in {cell}")
     dbu = layout.dbu
 
     metal = {layer: drawn(top, pair) for layer, pair in ROUTING.items()}
-    keep_out = drawn(top, LAYERS["capm"], TILE).sized(round(lef.CAPM_KEEP_OUT / dbu))
-    wanted = [("met4", "metal4", drawn(top, LAYERS["met4"], TILE)),
-              ("met4", "capm keep-out", keep_out),
-              ("met3", "capm keep-out", keep_out)]
-    problems = (pin_kinds(macro, PIN_KINDS[cell]) + pins_blocked(macro, dbu) + free_layers(macro, metal, dbu) +
-                tiles_blocked(macro, wanted, dbu) + uncovered(macro, metal, dbu) + outside(macro, top.dbbox()))
+    problems = (pin_kinds(macro, PIN_KINDS[cell]) + pins_blocked(macro, dbu) + closed_layers(macro, dbu) +
+                channels_open(macro, dbu) + open_layers(macro, metal, dbu) + uncovered(macro, metal, dbu) +
+                outside(macro, top.dbbox()))
 
     areas = {layer: (area(found, dbu), area(obstructed(macro, layer, dbu), dbu),
                      area(pins_on(macro, layer, dbu), dbu)) for layer, found in metal.items()}
