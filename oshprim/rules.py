@@ -22,6 +22,7 @@ LAYERS = {
     "met3":   (70, 20),
     "via3":   (70, 44),
     "met4":   (71, 20),
+    "met5":   (72, 20),
     "capm":   (89, 44),
 }
 
@@ -34,5 +35,13 @@ CONTACT       = 0.17    # licon, mcon
 TAP_WIDTH     = 0.41    # licon plus 0.12 on both sides
 NWELL_TAP_ENC = 0.18    # nwell.5
 CAPM_SPACING  = 0.84    # capm.2a
+LI_WIDTH      = 0.17    # li.1
+LI_SPACE      = 0.17    # li.3
+M1_WIDTH      = 0.14    # met1.1
+M1_WIDE_SPACE = 0.28    # met1.3b, next to metal1 wider than 3 um
+M2_WIDTH      = 0.14    # met2.1
+M2_WIDE_SPACE = 0.28    # met2.3b, next to metal2 wider than 3 um
+M3_WIDTH      = 0.30    # met3.1
+M3_WIDE_SPACE = 0.40    # met3.3d, next to metal3 wider than 3 um
 M4_WIDTH      = 0.30    # met4.1
 M4_WIDE_SPACE = 0.40    # met4.5a, next to metal4 wider than 3 um
