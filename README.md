@@ -109,7 +109,7 @@ The benches of `benches/` run through `python -m oshprim.bench` (section 1.3), w
 
 | bench | method | prints |
 |---|---|---|
-| startup | on-state operating point, then VDD ramped from 0 V in 10 us with every node at 0 V, over a 40 us window | startup_time_us, the window's length when an output never holds 90 %; settling_time_us, the time after which every output stays within 10 %, or the window's length; peak_output_pct, the highest output against its on-state current; end_error_pct, the largest output error at the end |
+| startup | on-state operating point, then VDD ramped from 0 V in 10 us with every node at 0 V, over a 40 us window; the waveform of the four outputs goes to `startup_wave.txt` in the run's folder for the datasheet | startup_time_us, the window's length when an output never holds 90 %; settling_time_us, the time after which every output stays within 10 %, or the window's length; peak_output_pct, the highest output against its on-state current; end_error_pct, the largest output error at the end |
 | zero_state | on-state operating point, then 20 us at full supply from PG and PC at VDD and NB at 0 V | zero_state_output_pct, the least output against its on-state current; end_error_pct |
 | high_state | on-state operating point, then 20 us at full supply from PG and PC at VSS and NB at VDD, every source fully on | end_error_pct, the largest output error at the end; high_state_output_pct, the highest output against its on-state current |
 | dvbe | operating point | dvbe_error_pct, resistor_voltage_error_pct, and the node voltages |
@@ -119,6 +119,7 @@ The benches of `benches/` run through `python -m oshprim.bench` (section 1.3), w
 | psrr | AC on VDD at 1 MHz | psrr_1mhz_db of the worst output |
 | compliance | DC sweep of the four outputs together from 0.6 V | compliance_v |
 | stability | a 2 nA step into PG at 5 us, over 60 us | pg_step_overshoot_pct, pg_step_change_pct |
+| unused_output | operating points with every output at 0.6 V, with IOUT3 open (1e15 ohm to its source) and with IOUT3 at VSS, every node shunted by 1e15 ohm | open_shift_pct and tied_shift_pct, the largest change of IOUT0 to IOUT2; open_supply_change_ua and tied_supply_change_ua; the figures of IOUT3 itself |
 
 ### 1.7 Layout of ptat_bias
 
@@ -150,15 +151,33 @@ The MOS banks take the overrun. Their units are sized by the mismatch rows and b
 
 ![ptat_bias](doc/ptat_bias.png)
 
+### 1.8 Views of ptat_bias
+
+The cell ships with the views below besides its netlist and layout. The datasheet, `doc/ptat_bias.md`, gives the cell's figures for a team that places it, from one named signoff run.
+
+| view | file | written by | held by |
+|---|---|---|---|
+| LEF abstract | `lef/ptat_bias.lef` | `oshprim/lef.py` in `make views`, with Magic's `lef write -pinonly` | signoff's lef and rebuilt checks, and `make check-lef` |
+| xschem symbol and testbench | `symbols/ptat_bias.sym`, `symbols/ptat_bias_tb.sch` | `python -m oshprim.symbol` in `make views` | signoff's rebuilt check, and `tests/test_symbol.py` |
+| Verilog-A model | `va/ptat_bias.va` | compiled by OpenVAF into `build/va/` in `make views` | `tests/test_va_model.py` |
+| datasheet and its plots | `doc/ptat_bias.md`, `doc/ptat_bias_*.png` | `make plots RUN=...` (`oshprim/datasheet.py`) from one signoff run | every figure names its run |
+
+The LEF abstract is CLASS BLOCK, 133.16 by 49.51 um, the GDS outline. VDD (INOUT, POWER) and VSS (INOUT, GROUND) are pins on metal1, and IOUT0 to IOUT3 (OUTPUT, ANALOG) are pins on metal3, all at the left edge (section 1.7). The gate lines PG and PC and the amplifier's nodes must share no layer with a foreign net, so li1 to metal4 are obstructed over the whole outline except each pin and a lane from it to the nearest edge, and a router may use only metal5 over the cell. A lane is one minimum wire plus the wide spacing on each side, because OpenROAD spaces its wire from a wide blockage and found no access point in a lane as wide as the pin. Magic writes its own box without the implant that GDS output grows round the rings, so the writer fixes the size to the GDS outline, and it paints the blockage in the Magic session only. `make lef` copies a fresh abstract into `lef/`. signoff's lef check passed a trial abstract with drawn metal4 under no PIN or OBS (`signoff/pending`, oshprim:tool:lef_cover), so `make check-lef`, which `make test` runs, holds every drawn metal under a PIN or OBS to the 1 nm grid, the pins' directions and uses, the blockage and lanes, and a free metal5.
+
+The symbol has its pins in the order of the cell's ports. Each output carries `dir=out current=source` and an arrow out of the cell, and the symbol netlists as a plain `x... ptat_bias` line, so the cell's netlist must be included beside it. Add `symbols/` to `XSCHEM_USER_LIBRARY_PATH` when xschem is started with the kit's xschemrc. The testbench holds IOUT1 to IOUT3 at 0.6 V and feeds IOUT0 into a diode-connected nfet_01v8_lvt (W = 1 um, L = 3 um) through a 0 V source. `tests/test_symbol.py` netlists it with xschem in batch and runs it through `oshprim.bench` on the extracted netlist at tt, 27 C, where its output currents agree with the supply bench's to 2e-6 (0.9906 uA, IOUT0 at 0.604 V, test run on e38b70a).
+
 ## 2. Set-up and use
 
-Two commands do all set-up on a fresh machine, from the project's root. The first builds every view and runs sign-off on it, and the second runs the tests before the same sign-off. A third, `make picture`, redraws `doc/ptat_bias.png` after a change of the layout, and CI does not run it.
+Two commands do all set-up on a fresh machine, from the project's root. The first builds every view and runs sign-off on it, and the second runs the tests before the same sign-off. The others redraw committed views after a change, and CI does not run them, although signoff's rebuilt check fails when a committed LEF or symbol differs from a fresh one.
 
 | command | does |
 |---|---|
 | `make` | creates `.venv` with the Python packages of `pyproject.toml`, builds every view into `build/`, and runs `signoff run signoff/ptat_bias.toml` |
 | `make test` | the same set-up and views, then pytest, the guard-ring check and the sign-off run, and prints `signoff/pending` |
 | `make picture RUN=...` | redraws `doc/ptat_bias.png` from the built GDS, its title naming the run given |
+| `make plots RUN=...` | redraws the datasheet's plots `doc/ptat_bias_*.png` from the signoff run in `build/signoff/ptat_bias`, each naming the run given |
+| `make lef` | builds the views and copies the fresh LEF abstract into `lef/` |
+| `make check-lef` | the project's own check of the committed abstract against the built GDS |
 
 CI runs `bash .ci/run`, which installs what is missing from Debian's packages, checks for the tools below, and calls `make test`.
 
@@ -171,7 +190,9 @@ The flow needs the tools listed below on PATH, with the sky130A kit under `$PDK_
 | `signoff` | DRC, LVS, extraction, the benches over corners, the faults and the lock; the project's sign-off |
 | Magic | the layout generators, through `magic::gencell` |
 | netgen, ngspice, KLayout | called by `signoff`; KLayout's Python module also reads the GDS for the guard-ring check |
-| Python 3.11 | the generators, the hand analysis and the tests |
+| xschem | netlisting the symbol's testbench in a test, with the kit's xschemrc |
+| OpenVAF (`openvaf`) | compiling the Verilog-A model into `build/va/` |
+| Python 3.11 | the generators, the hand analysis and the tests; `make` installs Jinja2, KLayout's module, matplotlib (the datasheet's plots) and pytest into `.venv` |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -183,7 +204,10 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `oshprim/layout/` | the Magic Tcl writers, one per primitive and one for ptat_bias |
 | `oshprim/picture.py` | the KLayout drawing of a built GDS for `doc/` |
 | `oshprim/gds.py` | the GDS reader that the guard-ring check and the picture share |
-| `oshprim/checks/` | the guard-ring check |
+| `oshprim/lef.py` | the LEF writer and reader |
+| `oshprim/symbol.py` | the writer of the xschem symbol and its testbench |
+| `oshprim/datasheet.py` | the datasheet's plots from one signoff run |
+| `oshprim/checks/` | the guard-ring check and the LEF check |
 | `oshprim/analysis.py` | the hand analysis of the PNP array, the centring and the R sizing |
 | `oshprim/core_analysis.py` | the hand analysis of the core: operating point, headroom, loop, start-up and supply |
 | `oshprim/cards.py` | the reader of the kit's SPICE cards, for the xhigh_po temperature coefficients |
@@ -192,4 +216,5 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` for inputs written here, `fixtures/` for files from elsewhere and `faults/` for the planted faults |
-| `doc/` | datasheet and design review table |
+| `lef/`, `symbols/`, `va/` | the committed LEF abstract, xschem symbol and testbench, and Verilog-A model |
+| `doc/` | the datasheet `ptat_bias.md` with its plots, the hand analysis and the design review table |
