@@ -1,0 +1,41 @@
+** ptat_bias OTA tail testbench
+* ============================================================================
+* tail.sp    OTA tail node and the core nodes around it
+* ============================================================================
+* Run through oshprim.bench, which sets temp_c for the node sets.
+
+xdut vdd 0 out0 out1 out2 out3 ptat_bias
+
+vsup  vdd  0 {vdd}
+vout0 out0 0 0.6
+vout1 out1 0 0.6
+vout2 out2 0 0.6
+vout3 out3 0 0.6
+
+* near the on state at this supply and temperature, away from the state
+* with PG near VSS
+.nodeset v(xdut.pg)={vdd - 0.82} v(xdut.pc)={vdd - 1.056 - 0.0009*(temp_c - 27)}
+.nodeset v(xdut.e1)={0.665 - 0.00176*(temp_c - 27)} v(xdut.s2)={0.665 - 0.00176*(temp_c - 27)}
+.nodeset v(xdut.e2)={0.611 - 0.00196*(temp_c - 27)} v(xdut.nb)={0.465 - 0.00026*(temp_c - 27)}
+.nodeset v(xdut.tail)={0.236 - 0.0011*(temp_c - 27)} v(xdut.det)=0 v(xdut.outa)={vdd - 0.80}
+
+* the tolerance of benches/mismatch.sp, which converges on every sample
+.options reltol=1e-5 abstol=1e-15 vntol=1e-8
+
+.control
+op
+print all > rails.txt
+let tail_v = v(xdut.tail)
+let nb_v = v(xdut.nb)
+let e1_v = v(xdut.e1)
+let s2_v = v(xdut.s2)
+let pg_v = v(xdut.pg)
+let output0_ua = 1e6 * i(vout0)
+echo "tail_v = $&tail_v"
+echo "nb_v = $&nb_v"
+echo "e1_v = $&e1_v"
+echo "s2_v = $&s2_v"
+echo "pg_v = $&pg_v"
+echo "output0_ua = $&output0_ua"
+.endc
+.end
