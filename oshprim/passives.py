@@ -7,8 +7,9 @@ import math
 import os
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
-from oshprim.cards import ModelError, Scope, evaluate, read_library, split_assignments
+from oshprim.cards import ModelError, Scope, default_library, evaluate, read_cards, read_library, split_assignments
 
 XHIGH_PO = "sky130_fd_pr__res_xhigh_po"
 
@@ -116,10 +117,36 @@ class Kit:
     models:          XhighPoModels
 
 
+# resistor and capacitor corners, as signoff names them in SIGNOFF_RES and
+# SIGNOFF_CAP, with the kit's parameter file of each
+PASSIVE_LEVELS  = {"typ": "nom", "high": "high", "low": "low"}
+PASSIVE_FILE    = "continuous/parameters_{kind}_{level}.spice"
+
+
+def passive_params(kind, level, library=None):
+    """The .param definitions of the kit's resistor or capacitor corner file."""
+    if level not in PASSIVE_LEVELS:
+        raise ModelError(f"{kind} corner {level!r} is not one of {', '.join(PASSIVE_LEVELS)}")
+    path = Path(library or default_library()).parent / PASSIVE_FILE.format(kind=kind, level=PASSIVE_LEVELS[level])
+    params = {}
+    for card in read_cards(path):
+        if card.text.lower().startswith(".param"):
+            _, values = split_assignments(card.text[len(".param"):], card.where)
+            params.update({name: [(text, card.where)] for name, text in values.items()})
+    if not params:
+        raise ModelError(f"{path} defines no parameter")
+    return params
+
+
 @functools.lru_cache(maxsize=None)
-def kit(corner, library=None):
+def kit(corner, library=None, res="typ", cap="typ"):
+    """Kit values of a MOS section, with the resistor and capacitor parameters
+    of another corner in place of the section's nominal ones."""
     found = read_library(corner, library)
-    scope = Scope(found.params, name=f"section {corner}")
+    for kind, level in (("res", res), ("cap", cap)):
+        if level != "typ":
+            found.params.update(passive_params(kind, level, library))
+    scope = Scope(found.params, name=f"section {corner}, res {res}, cap {cap}")
     bodies = found.subckts.get(XHIGH_PO)
     if not bodies or len(bodies) != 1:
         raise ModelError(f"section {corner} defines {XHIGH_PO} {len(bodies or [])} times, not once")
@@ -235,11 +262,12 @@ def core_current(temp, corner="tt", library=None):
 # ============================================================================
 
 def _corner():
-    process = os.environ.get("SIGNOFF_PROCESS", "")
-    temp = os.environ.get("SIGNOFF_TEMP", "")
-    if not process or not temp:
-        raise ModelError("SIGNOFF_PROCESS and SIGNOFF_TEMP must be set")
-    return process, float(temp)
+    """Kit values and temperature of the run that signoff set up."""
+    names = ("SIGNOFF_PROCESS", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_TEMP")
+    process, res, cap, temp = (os.environ.get(name, "") for name in names)
+    if not all((process, res, cap, temp)):
+        raise ModelError(f"{', '.join(names)} must be set")
+    return kit(process, res=res, cap=cap), float(temp)
 
 
 def _needed(figures, *names):
@@ -250,8 +278,7 @@ def _needed(figures, *names):
 
 def compare_resistors(cell, figures):
     from oshprim.layout import resistor_array
-    process, temp = _corner()
-    values = kit(process)
+    values, temp = _corner()
     params = resistor_array.check(resistor_array.CELLS[cell])
     current, low_end = _needed(figures, "force_ua", "low_end_v")
 
@@ -273,8 +300,7 @@ def compare_resistors(cell, figures):
 
 def compare_capacitance(cell, figures):
     from oshprim.layout import mim_tile
-    process, _ = _corner()
-    values = kit(process)
+    values, _ = _corner()
     params = mim_tile.check(mim_tile.CELLS[cell])
     tiles = params["columns"] * params["rows"]
     (simulated,) = _needed(figures, "capacitance_ff")

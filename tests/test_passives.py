@@ -101,22 +101,27 @@ def test_mim_by_area_and_perimeter(typical):
 # ----------------------------------------------------------------------------
 # Comparisons with missing inputs
 # ----------------------------------------------------------------------------
-def test_comparison_without_corner_fails(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
-    with pytest.raises(ModelError, match="SIGNOFF_PROCESS"):
+def _run_at(monkeypatch, process="tt", temp="27", res="typ", cap="typ"):
+    for name, value in (("PROCESS", process), ("TEMP", temp), ("RES", res), ("CAP", cap)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_PROCESS", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_TEMP"])
+def test_comparison_without_corner_fails(monkeypatch, name):
+    _run_at(monkeypatch)
+    monkeypatch.delenv(name)
+    with pytest.raises(ModelError, match=name):
         passives.COMPARISONS["resistor_array"]({})
 
 
 def test_comparison_without_figures_fails(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    _run_at(monkeypatch)
     with pytest.raises(ModelError, match="force_ua"):
         passives.COMPARISONS["resistor_array"]({"resistance_a_kohm": 53.7})
 
 
 def test_comparison_reads_its_figures(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    _run_at(monkeypatch)
     found = passives.COMPARISONS["resistor_array"](
         {"force_ua": 1.0, "low_end_v": 0.7, "resistance_a_kohm": 54.0, "resistance_a_kohm_flat": 54.0})
     hand = found["hand_a_kohm"]
@@ -125,8 +130,7 @@ def test_comparison_reads_its_figures(monkeypatch):
 
 
 def test_capacitance_comparison_without_figure_fails(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    _run_at(monkeypatch)
     with pytest.raises(ModelError, match="capacitance_ff"):
         passives.COMPARISONS["mim_tile"]({"capacitance": 500.0})
 
@@ -134,11 +138,65 @@ def test_capacitance_comparison_without_figure_fails(monkeypatch):
 @pytest.mark.parametrize("cell, tiles", [("mim_tile", 1), ("mim_tile_2x2", 4)])
 @pytest.mark.parametrize("simulated", [480.0, 520.0])
 def test_capacitance_error_is_taken_both_ways(monkeypatch, cell, tiles, simulated):
-    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    _run_at(monkeypatch)
     found = passives.COMPARISONS[cell]({"capacitance_ff": tiles * simulated})
     assert found["hand_ff"] == pytest.approx(tiles * 499.9122, rel=1e-5)
     assert found["capacitance_error_pct"] == pytest.approx(100 * abs(simulated / 499.9122 - 1), rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Resistor and capacitor corners
+# ----------------------------------------------------------------------------
+# the kit's corner files move the sheet by 300 ohm/sq, the head by 0.125,
+# the MIM area term by 0.23 and 0.22 fF/um2 and its edge bias by 0.095 um
+@pytest.mark.parametrize("level, sheet, head, area, bias", [
+    ("high", 2300, 1.125, 2.23e-15, 0.245),
+    ("low",  1700, 0.875, 1.78e-15, 0.055),
+])
+def test_kit_values_at_a_passive_corner(level, sheet, head, area, bias):
+    values = passives.kit("ss", res=level, cap=level)
+    assert values.sheet == pytest.approx(sheet)
+    assert values.head_factor == pytest.approx(head)
+    assert values.cap_area == pytest.approx(area)
+    assert values.cap_bias == pytest.approx(bias)
+    assert values.polycd == passives.kit("ss").polycd
+
+
+def test_resistor_and_capacitor_corners_are_taken_apart():
+    values = passives.kit("tt", res="high", cap="low")
+    assert (values.sheet, values.cap_area) == (pytest.approx(2300), pytest.approx(1.78e-15))
+
+
+def test_unknown_passive_corner_fails():
+    with pytest.raises(ModelError, match="nokit"):
+        passives.kit("tt", res="nokit")
+
+
+def test_passive_corner_file_without_parameters_fails(tmp_path):
+    (tmp_path / "continuous").mkdir()
+    (tmp_path / "continuous" / "parameters_res_high.spice").write_text("* no parameters\n")
+    with pytest.raises(ModelError, match="no parameter"):
+        passives.passive_params("res", "high", tmp_path / "sky130.lib.spice")
+
+
+# R scales with the sheet in the body and with the head factor in the heads,
+# so the hand figure rises by 13 to 15 % at high and falls as much at low
+@pytest.mark.parametrize("level, low, high", [("high", 1.13, 1.155), ("low", 0.845, 0.87)])
+def test_resistor_comparison_follows_the_resistor_corner(monkeypatch, level, low, high):
+    figures = {"force_ua": 1.0, "low_end_v": 0.7, "resistance_a_kohm": 54.0, "resistance_a_kohm_flat": 54.0}
+    _run_at(monkeypatch, process="ss")
+    typical = passives.COMPARISONS["resistor_array"](figures)["hand_a_kohm"]
+    _run_at(monkeypatch, process="ss", res=level, cap=level)
+    moved = passives.COMPARISONS["resistor_array"](figures)["hand_a_kohm"]
+    assert low < moved / typical < high
+
+
+@pytest.mark.parametrize("level, ratio", [("high", 1.1284), ("low", 0.8793)])
+def test_capacitance_comparison_follows_the_capacitor_corner(monkeypatch, level, ratio):
+    # (2.23 / 2.0) (15.905 / 15.81)^2 at high, (1.78 / 2.0) (15.715 / 15.81)^2 at low
+    _run_at(monkeypatch, res=level, cap=level)
+    found = passives.COMPARISONS["mim_tile"]({"capacitance_ff": 500.0})
+    assert found["hand_ff"] == pytest.approx(499.9122 * ratio, rel=1e-3)
 
 
 # ----------------------------------------------------------------------------
