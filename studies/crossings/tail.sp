@@ -12,6 +12,9 @@ vout1 out1 0 0.6
 vout2 out2 0 0.6
 vout3 out3 0 0.6
 
+* simulated temperature, read back from the simulator
+btemp celsius 0 v=temper
+
 * near the on state at this supply and temperature, away from the state
 * with PG near VSS
 .nodeset v(xdut.pg)={vdd - 0.82} v(xdut.pc)={vdd - 1.056 - 0.0009*(temp_c - 27)}
@@ -31,11 +34,17 @@ let e1_v = v(xdut.e1)
 let s2_v = v(xdut.s2)
 let pg_v = v(xdut.pg)
 let output0_ua = 1e6 * i(vout0)
+let kelvin = v(celsius) + 273.15
+let ideal = 1.380649e-23 * kelvin / 1.602176634e-19 * ln(8)
+let resistor_voltage_error_pct = 100 * abs((v(xdut.s2) - v(xdut.e2)) / ideal - 1)
+let offset_mv = 1e3 * (v(xdut.s2) - v(xdut.e1))
 echo "tail_v = $&tail_v"
 echo "nb_v = $&nb_v"
 echo "e1_v = $&e1_v"
 echo "s2_v = $&s2_v"
 echo "pg_v = $&pg_v"
 echo "output0_ua = $&output0_ua"
+echo "resistor_voltage_error_pct = $&resistor_voltage_error_pct"
+echo "offset_mv = $&offset_mv"
 .endc
 .end
