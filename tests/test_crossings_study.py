@@ -251,3 +251,15 @@ def test_command_fails_on_a_garbled_file(tmp_path, capsys):
     path.write_text(HEADER + "dvbe_error,tt temp=27,one,%,layout\n")
     assert gather.main([str(path)]) == 1
     assert "gather:" in capsys.readouterr().err
+
+
+def test_points_table_gives_each_crossing_its_worst_point(toy):
+    corners, rows = toy
+    values = [*_values("hot", 1.05, where="temp=-40"), *_values("hot", 1.12, where="temp=27"),
+              *_values("tt", 0.95)]
+    table = gather.points_table(rows, values, corners, ["hot"], ["window"])
+    assert "| window | uA | 0.9 to 1.1 | 1.12 (27 C, 1.62 V, missed) |" in table
+    with pytest.raises(gather.GatherError, match="no row nothing"):
+        gather.points_table(rows, values, corners, ["hot"], ["nothing"])
+    with pytest.raises(gather.GatherError, match="no value"):
+        gather.points_table(rows, values, corners, ["hot", "cold"], ["window"])

@@ -193,18 +193,39 @@ def worst_points(rows, values, corners, crossings):
     return "\n".join(lines) + "\n"
 
 
+def points_table(rows, values, corners, crossings, names):
+    """Markdown table of the named rows' worst figure at each crossing, with its point."""
+    lines = ["| row | unit | limit | " + " | ".join(crossings) + " |", "|---|---|---|" + "---|" * len(crossings)]
+    for name in names:
+        if name not in rows:
+            raise GatherError(f"no row {name} in the configuration")
+        row, cells = rows[name], []
+        for corner in crossings:
+            there = [item for item in values if item.row == name and item.corner == corner]
+            found = worst(row, there)
+            places = " and ".join(point(item, corners) for item in found)
+            missed = ", missed" if status(row, found) == "missed" else ""
+            cells.append(f"{figures(found)} ({places}{missed})")
+        lines.append(f"| {name} | {row.unit} | {limit_text(row)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python studies/crossings/gather.py",
                                      description="Worst figure of each row at each corner, from values.csv.")
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--config", default=ROOT / CONFIG)
+    parser.add_argument("--points", metavar="ROW,ROW", help="only these rows, each crossing with its worst point")
     arguments = parser.parse_args(argv)
     try:
         corners, rows = read_config(arguments.config)
         values = read_values(arguments.values, corners, rows)
         crossings = [corner for corner in corners if corner not in BASE]
-        print(tables(corners, rows, values))
-        print(worst_points(rows, values, corners, crossings))
+        if arguments.points:
+            print(points_table(rows, values, corners, crossings, arguments.points.split(",")))
+        else:
+            print(tables(corners, rows, values))
+            print(worst_points(rows, values, corners, crossings))
     except GatherError as error:
         print(f"gather: {error}", file=sys.stderr)
         return 1
