@@ -184,7 +184,7 @@ The figure of 6.6 us predates the widening of K (ca129fb). The base corners alon
 
 The base corners of run A agree with the base sign-off on ca129fb to the printed digits: startup_time 10.27 us and startup_time_supply 11.55 us at ff, 125 C, startup_settling 11.63 us and startup_peak 200.1 % at ss, -40 C, dvbe_error 0.296 % at ss, output3_mismatch -1.687 % at ss, -40 C, and output_current 0.98984 uA. That last figure is at ff, 27 C. At tt the least output reads 0.99040 uA.
 
-At ss_low and -40 C the DC decks that run at reltol 1e-6 (supply, line, psrr and stability) found no operating point in runs A and C. Newton, gmin stepping and source stepping failed, and ngspice fell back on a transient operating point, which `oshprim.bench` rejects. Run B converged at the same point. The decks and headers of runs B and C are the same, and their netlists hold the same elements with the net pieces numbered otherwise, since signoff numbers them afresh in each run. That numbering therefore decides whether the point converges. Ten `signoff sim studies/crossings/ptat_bias-crossings.toml supply --corner tt,ss,ff,ss_high,ss_low,ff_high,ff_low,sf,fs --at temp=-40` runs failed at ss_low in 4 of 10 and at no other corner. The supply deck of each failing run, rerun with only its `.options` line changed, converged at reltol 1e-5 and 1e-4 and gave the figures of run B to six digits (0.777153 to 0.777295 uA). The dvbe, mismatch and transient decks, at 1e-5 or at default tolerances, converged at all points of all three runs.
+At ss_low and -40 C the DC decks that run at reltol 1e-6 (supply, line, psrr and stability) found no operating point in runs A and C. Newton, gmin stepping and source stepping failed, and ngspice fell back on a transient operating point, which `oshprim.bench` rejects. Run B converged at the same point. The decks and headers of runs B and C are the same, and their netlists hold the same elements with the net pieces numbered otherwise, since signoff numbers them afresh in each run. That numbering therefore decides whether the point converges. Ten `signoff sim studies/crossings/ptat_bias-crossings.toml supply --corner tt,ss,ff,ss_high,ss_low,ff_high,ff_low,sf,fs --at temp=-40` runs failed at ss_low in 4 of 10 and at no other corner, and six runs of the four DC benches at ss_low, -40 C failed in 2. The supply decks of runs A and C, rerun through `oshprim.spice.ngspice` with only their `.options` line changed, converged at reltol 1e-5 and 1e-4 and gave the outputs of the deck of run B at 1e-6 to six digits (0.777153 to 0.777295 uA). The dvbe, mismatch and transient decks, at 1e-5 or at default tolerances, converged at all points of all three runs.
 
 ## 9. Hand figures of the passive cells
 
