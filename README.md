@@ -166,6 +166,10 @@ The LEF abstract is CLASS BLOCK, 133.16 by 49.51 um, the GDS outline. VDD (INOUT
 
 The symbol has its pins in the order of the cell's ports. Each output carries `dir=out current=source` and an arrow out of the cell, and the symbol netlists as a plain `x... ptat_bias` line, so the cell's netlist must be included beside it. Add `symbols/` to `XSCHEM_USER_LIBRARY_PATH` when xschem is started with the kit's xschemrc. The testbench holds IOUT1 to IOUT3 at 0.6 V and feeds IOUT0 into a diode-connected nfet_01v8_lvt (W = 1 um, L = 3 um) through a 0 V source. `tests/test_symbol.py` netlists it with xschem in batch and runs it through `oshprim.bench` on the extracted netlist at tt, 27 C, where its output currents agree with the supply bench's to 2e-6 (0.9906 uA, IOUT0 at 0.604 V, test run on e38b70a).
 
+### 1.9 Crossings of MOS and passive corners
+
+The locked table runs tt, ss and ff with typical resistors and capacitors. The study `studies/crossings/ptat_bias-crossings.toml`, a variant named ptat_bias-crossings that includes `signoff/ptat_bias.toml`, adds ss and ff with high and with low resistors and capacitors, and sf and fs with typical ones, and is run outside CI (`studies/crossings/report.md`, runs A to C on b53cac2, 06ea287 and 6e7c161). Every row holds at every crossing except output_current, which follows the xhigh_po sheet to 0.863 uA with high and 1.163 uA with low resistors, and stays listed in `signoff/pending` until the trimmed taps of the later work. The slowest start is 13.33 us at fs, 125 C, 1.62 V against 20 us, and no run left the rails or latched. The OTA tail keeps at least +10.2 mV over its VDS,sat at ss with low resistors, 125 C, 1.62 V over 30 extracted samples. At ss with low resistors and -40 C the DC decks at reltol 1e-6 found no operating point in two of three runs, depending on how the extraction numbered its net pieces, so line_sensitivity and loop_overshoot are listed there too. The hand figures of the passive cells read the run's resistor and capacitor corner from `SIGNOFF_RES` and `SIGNOFF_CAP`.
+
 ## 2. Set-up and use
 
 Two commands do all set-up on a fresh machine, from the project's root. The first builds every view and runs sign-off on it, and the second runs the tests before the same sign-off. The others redraw committed views after a change, and CI does not run them, although signoff's rebuilt check fails when a committed LEF or symbol differs from a fresh one.
