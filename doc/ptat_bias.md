@@ -143,7 +143,7 @@ The cell's bounding box is 133.16 x 49.51 um, 6,592.75 um2 against the limit of 
 
 ![ptat_bias layout](ptat_bias.png)
 
-The LEF abstract gives `SIZE 133.160 BY 49.510`, the layout's bounding box in this run, which signoff's lef check holds the LEF to. The pins lie on the layers and places listed below.
+The LEF abstract `lef/ptat_bias.lef` is CLASS BLOCK with `SIZE 133.160 BY 49.510`, the layout's bounding box. li1 and metal1 to metal4 are obstructed over the whole outline except each pin and a lane from it to the nearest edge, because PG, PC and the amplifier's nodes must share no layer with a foreign net, so a router may cross the cell only on metal5. The pins lie on the layers and places listed below, VDD (INOUT, POWER), VSS (INOUT, GROUND) and IOUT0 to IOUT3 (OUTPUT, ANALOG).
 
 | pin | layer | place |
 |---|---|---|
