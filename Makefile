@@ -6,6 +6,7 @@ PYTHON_BASE ?= python3
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/ptat_bias.toml
+OSDI        := build/va/ptat_bias.osdi
 
 .PHONY: all views check-rings picture test clean
 
@@ -24,9 +25,14 @@ $(VENV)/done: pyproject.toml
 # ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
-views: $(VENV)/done
+views: $(VENV)/done $(OSDI)
 	$(PYTHON) -m oshprim.views --out build
 	signoff extract $(CONFIG)
+
+# generic code, so that the model loads on any host of the same target
+$(OSDI): va/ptat_bias.va
+	mkdir -p $(@D)
+	openvaf --target_cpu generic $< -o $@
 
 RINGED := guard_ring pnp_array resistor_array resistor_pair mim_tile mim_tile_2x2 mirror mirror_nmos \
           ptat_bias_pmos ptat_bias_load ptat_bias_nmos ptat_bias

@@ -209,16 +209,17 @@ def check_rails(folder, supply="vdd"):
                                  f"of 0 to {high:g} V, a false operating point")
 
 
-def run(deck_text, header, netlist_text, folder, repeated=(), rails=False):
+def run(deck_text, header, netlist_text, folder, repeated=(), rails=False, init=spice.SPICE_INIT):
     """Runs one deck on one netlist in folder and returns its figures. With
-    rails, every node that the deck wrote must lie within the supply."""
+    rails, every node that the deck wrote must lie within the supply; init
+    holds the .spiceinit lines."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob(RAILS_GLOB):
         stale.unlink()
     (folder / "netlist.spice").write_text(netlist_text)
     try:
-        output = spice.ngspice(compose(deck_text, header, "netlist.spice"), folder)
+        output = spice.ngspice(compose(deck_text, header, "netlist.spice"), folder, init)
     except spice.SimulationError as error:
         raise BenchError(str(error)) from None
     if rails:
