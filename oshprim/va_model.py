@@ -34,9 +34,9 @@ SUPPLY_FIGURE    = "supply_current_ua"
 # ----------------------------------------------------------------------------
 # Parameters held to the hand analysis, with their relative tolerance
 # ----------------------------------------------------------------------------
-LAW_TOLERANCE    = 1e-3      # the source writes four digits
+LAW_TOLERANCE     = 1e-3     # the source writes four digits
 CURRENT_TOLERANCE = 0.02     # i0 is the extracted cell's figure, 1.1 % under the hand figure
-SHEET_PARAMETER  = "sw_sky130_fd_pr__res_xhigh_po_rs"
+SHEET_PARAMETER   = "sw_sky130_fd_pr__res_xhigh_po_rs"
 
 _PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([^\s;]+)\s*(?:from\b[^;]*)?;", re.M)
 _TEMP      = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.M | re.I)

@@ -44,6 +44,8 @@ vout1 out1 hold 0
 vout2 out2 hold 0
 vout3 out3 hold 0
 {nodesets}
+.options rshunt=1e15
+
 .control
 op
 dc {source} {start} {stop} {step}
@@ -294,10 +296,12 @@ def main():
         "",
         "The headers and restored netlists come from the run below, on commit "
         f"{revision or 'unknown'}. Each sweep is a DC sweep of ngspice on that netlist, with the node sets of "
-        "the benches and ngspice's default tolerances, and the same deck without node sets on the model. "
-        "At the compliance bench's tolerances (reltol 1e-5) sweeps of this kind at -40 C and 27 C fell back "
-        "on transient operating points, which the project does not trust, while the default tolerances "
-        "judge a 1 % point to 0.1 %.",
+        "the benches, ngspice's default tolerances and a 1e15 ohm shunt on every node (rshunt), and the same "
+        "deck without node sets on the model. At the compliance bench's tolerances (reltol 1e-5) sweeps of "
+        "this kind at -40 C and 27 C fell back on transient operating points, which the project does not "
+        "trust, while the default tolerances judge a 1 % point to 0.1 %. Without the shunt the sweep at 27 C "
+        "with outputs at 0 V stopped on an overflow of the kit's xhigh_po body expression during gmin "
+        "stepping.",
         "",
         f"    {command}",
         "",
