@@ -4,7 +4,8 @@
 // The temperature law carries the xhigh_po coefficients of the kit's
 // libs.tech/combined model set, as signoff loads it with the body restored.
 // The libs.tech/ngspice set applies a weaker body tc1, so a transistor-level
-// run with that set gives a flatter slope than this model.
+// run with that set gives a flatter slope than this model. The other values
+// are taken from the extracted cell at tt (studies/va_model/report.md).
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -40,14 +41,14 @@ module ptat_bias(VDD, VSS, IOUT0, IOUT1, IOUT2, IOUT3);
     // ------------------------------------------------------------------------
     parameter real line           = 2.0e-4;                           // 1/V, core over VDD
     parameter real out_slope      = 6.3e-4;                           // 1/V, output over VDD - IOUT
-    parameter real headroom       = 0.377      from (0:inf);          // V, VDD - IOUT at 1 % down
+    parameter real headroom       = 0.372      from (0:inf);          // V, VDD - IOUT where the knee takes 1 %
     parameter real headroom_tc    = 1.44e-3;                          // V/K
-    parameter real drop_vt        = 0.658;                            // V
-    parameter real drop_vt_tc     = -3.02e-3;                         // V/K
-    parameter real drop_vov       = 0.445      from (0:inf);          // V
-    parameter real drop_vov_tc    = 1.89e-3;                          // V/K
-    parameter real drop_n         = 1.1        from (0:inf);
-    parameter real drop_knee      = 8.4        from (0:inf);
+    parameter real drop_vt        = 0.657;                            // V
+    parameter real drop_vt_tc     = -2.95e-3;                         // V/K
+    parameter real drop_vov       = 0.446      from (0:inf);          // V
+    parameter real drop_vov_tc    = 1.81e-3;                          // V/K
+    parameter real drop_n         = 1.22       from (0:inf);
+    parameter real drop_knee      = 8.44       from (0:inf);
 
     // ------------------------------------------------------------------------
     // Supply current

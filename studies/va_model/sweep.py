@@ -19,10 +19,13 @@ NOMINAL  = 1.8        # V, supply of the output sweeps
 HOLDS    = (0.0, 0.6)
 STEP     = 0.01
 HOLD_PCT = 1.0        # an output holds within this of its value at TOP
+SUPPLIES = (1.62, NOMINAL, TOP)
+SLOPE_SPAN = (0.6, 1.0)   # V, outputs over which out_slope is read, clear of the knee
 
 # a point of the cell's sweep in the state with PG near VSS, or at a false
 # solution, is left out: its supply current leaves the on state's ratio
 SECOND_STATE_RATIO = 0.25
+CLEAR_OF_KNEE      = 0.6      # V, VDD - IOUT above which the ratio is judged
 
 SUPPLY_POINTS   = (1.3, 1.2, 1.1, 1.0, 0.9, 0.8, 0.7, 0.6, 0.5)
 HEADROOM_POINTS = (0.5, 0.4, 0.3, 0.2, 0.1, 0.05, 0.0, -0.05)
@@ -62,8 +65,10 @@ echo "points = $&points"
 # ============================================================================
 
 def signoff_points(out, jobs):
-    command, folders = va_model.signoff_runs("supply", out, supplies=(TOP,), jobs=jobs)
-    return command, {temp: folder for (temp, _), folder in folders.items()}
+    """The command, {(temp, vdd): folder} of the supply bench, and the
+    folders at TOP, whose headers and netlists the sweeps take."""
+    command, folders = va_model.signoff_runs("supply", out, supplies=SUPPLIES, jobs=jobs)
+    return command, folders, {temp: folder for (temp, vdd), folder in folders.items() if vdd == TOP}
 
 
 def decks(probes):
@@ -109,19 +114,42 @@ def run_all(folders, osdi, jobs):
     return {key: future.result() for key, future in futures.items()}
 
 
+def rerun(folders, points, jobs):
+    """[(temp, hold, row)] of single operating points of the cell at points
+    [(temp, hold, supply)], each with the node sets at its own supply; a
+    point that finds none is not returned."""
+    def one(temp, hold, supply):
+        folder = folders[temp]
+        deck = DECK.format(title=f"operating point, outputs at {hold:g} V", supply=supply, hold=hold,
+                           nodesets=NODESETS, source="vsup", start=supply, stop=supply, step=STEP,
+                           probes="v(xdut.pg)")
+        place = FOLDER / "runs" / f"point_{hold:g}_{temp:g}_{supply:g}"
+        try:
+            return sweep(deck, folder / "header.spice", (folder / "restored" / "netlist.spice").read_text(),
+                         place, temp)[0]
+        except bench.BenchError:
+            return None
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(point, pool.submit(one, *point)) for point in points]
+    return [(temp, hold, future.result()) for (temp, hold, _), future in futures if future.result() is not None]
+
+
 # ============================================================================
 # Reading the sweeps
 # ============================================================================
 
-def on_state(rows, reference):
+def on_state(rows, reference, hold):
     """The rows with PG within the supply that keep the ratio of supply to
-    output current of the reference row."""
+    output current of the reference row. The ratio is judged only where the
+    outputs, held at hold, stand clear of their knee."""
     ratio = reference[2] / reference[1]
     kept = []
     for row in rows:
         if not -bench.RAIL_MARGIN <= row[3] <= row[0] + bench.RAIL_MARGIN:
             continue
-        if row[1] > 0.005 * reference[1] and abs(row[2] / row[1] / ratio - 1) > SECOND_STATE_RATIO:
+        if (row[0] - hold >= CLEAR_OF_KNEE and row[1] > 0.005 * reference[1]
+                and abs(row[2] / row[1] / ratio - 1) > SECOND_STATE_RATIO):
             continue
         if row[2] > 1.2 * reference[2]:
             continue
@@ -143,14 +171,18 @@ def continuous(rows, reference):
 
 
 def holding_supply(rows):
-    """The lowest supply above which the output stays within HOLD_PCT of its value at the top."""
+    """The lowest supply above which the output stays within HOLD_PCT of its
+    value at the top, as text; a range where points are left out below it."""
     top = rows[0][1]
-    lowest = rows[0][0]
+    lowest, below = rows[0][0], None
     for voltage, current, *_ in rows:
         if abs(current / top - 1) * 100 > HOLD_PCT:
+            below = voltage
             break
         lowest = voltage
-    return lowest
+    if below is not None and lowest - below > 1.5 * STEP:
+        return f"{below + STEP:.2f} to {lowest:.2f}"
+    return f"{lowest:.2f}"
 
 
 def at(rows, voltage):
@@ -235,6 +267,26 @@ def fit_drop(sweeps, start):
     return dict(zip(DROP, minimise(cost, start, [0.02, 3e-4, 0.02, 2e-4, 0.2, 1.0])))
 
 
+def measured(points, knee_rows):
+    """i0, quiescent, line, out_slope and quiescent_line of the cell at 27 C,
+    from the supply bench at three supplies and the output sweep."""
+    figures = {vdd: va_model.cell_figures(folder, (va_model.OUTPUT_FIGURE,))
+               for (temp, vdd), folder in points.items() if temp == 27.0}
+    output = {vdd: sum(each[va_model.OUTPUT_FIGURE]) / va_model.OUTPUTS for vdd, each in figures.items()}
+    inner = {vdd: each[va_model.SUPPLY_FIGURE] - va_model.OUTPUTS * output[vdd] for vdd, each in figures.items()}
+    low, high = SUPPLIES[0], SUPPLIES[-1]
+
+    near, far = (at(knee_rows, voltage)[1] for voltage in SLOPE_SPAN)
+    out_slope = (near - far) / near / (SLOPE_SPAN[1] - SLOPE_SPAN[0])
+    return {
+        "i0":             output[NOMINAL] * 1e-6,
+        "quiescent":      inner[NOMINAL] / output[NOMINAL],
+        "line":           (output[high] - output[low]) / output[NOMINAL] / (high - low) - out_slope,
+        "out_slope":      out_slope,
+        "quiescent_line": (inner[high] - inner[low]) / inner[NOMINAL] / (high - low),
+    }
+
+
 def fit_headroom(headrooms):
     """headroom at 27 C and its slope by least squares through that point."""
     middle = headrooms[27.0]
@@ -270,20 +322,28 @@ def main():
     arguments = parser.parse_args()
 
     osdi = va_model.compile_model(va_model.SOURCE, FOLDER / "ptat_bias.osdi")
-    command, folders = signoff_points(FOLDER / "signoff", arguments.jobs)
+    command, points, folders = signoff_points(FOLDER / "signoff", arguments.jobs)
     runs = run_all(folders, osdi, arguments.jobs)
     revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                               text=True).stdout.strip()
     temps = sorted(folders)
 
+    # points that the sweep left at a false solution are run again alone
     cell, model, dropped = {}, {}, {}
     for temp in temps:
         for hold in HOLDS:
             rows = runs["supply", hold, temp, "cell"]
-            kept = continuous(on_state(rows, rows[0]), rows[0])
-            dropped[temp, hold] = [row[0] for row in rows if row not in kept]
-            cell[temp, hold] = kept
+            cell[temp, hold] = on_state(rows, rows[0], hold)
             model[temp, hold] = runs["supply", hold, temp, "model"]
+    again = [(temp, hold, row[0]) for (temp, hold), kept in cell.items()
+             for row in runs["supply", hold, temp, "cell"] if row not in kept]
+    for temp, hold, row in rerun(folders, again, arguments.jobs):
+        cell[temp, hold] += on_state([row], runs["supply", hold, temp, "cell"][0], hold)
+    for (temp, hold), kept in cell.items():
+        rows = runs["supply", hold, temp, "cell"]
+        kept = continuous(sorted(kept, key=lambda row: -row[0]), rows[0])
+        dropped[temp, hold] = [row[0] for row in rows if row[0] not in {each[0] for each in kept}]
+        cell[temp, hold] = kept
 
     lines = [
         "# ptat_bias model at low supply and at its output knee",
@@ -294,7 +354,7 @@ def main():
         "",
         "## 1. Runs",
         "",
-        "The headers and restored netlists come from the run below, on commit "
+        "The supply bench figures, headers and restored netlists come from the run below, on commit "
         f"{revision or 'unknown'}. Each sweep is a DC sweep of ngspice on that netlist, with the node sets of "
         "the benches, ngspice's default tolerances and a 1e15 ohm shunt on every node (rshunt), and the same "
         "deck without node sets on the model. At the compliance bench's tolerances (reltol 1e-5) sweeps of "
@@ -309,14 +369,17 @@ def main():
         f"0 V or at 0.6 V. The output sweep holds VDD at {NOMINAL} V and moves the four outputs together from "
         f"0.6 V to {NOMINAL + 0.1:g} V. A point of the cell's supply sweep with PG outside the supply, or whose "
         f"supply current leaves the ratio to the output current that it has at {TOP} V by more than "
-        f"{SECOND_STATE_RATIO:.0%}, or exceeds its value at {TOP} V by a fifth, lies in the state with PG near "
-        "VSS or at a false solution of the sweep, and is left out, as is a single point whose output leaves "
-        "both its neighbours by a tenth of the output at the top, such as a point in the all-off state.",
+        f"{SECOND_STATE_RATIO:.0%} while the outputs have {CLEAR_OF_KNEE:g} V of headroom, or exceeds its "
+        f"value at {TOP} V by a fifth, lies in the state with PG near "
+        "VSS or at a false solution of the sweep. Such a point is run again as a single operating point with "
+        "the node sets at its own supply, and left out when that is false too. A single point whose output "
+        "leaves both its neighbours by a tenth of the output at the top, such as a point in the all-off state, "
+        "is left out as well.",
         "",
         "## 2. Supply where the cell holds",
         "",
         f"The table gives the lowest supply above which output 0 stays within {HOLD_PCT:g} % of its current at "
-        f"{TOP} V, and the points left out of the cell's sweep.",
+        f"{TOP} V, and the points left out of the cell's sweep after their second run.",
         "",
         "| temperature (C) | outputs at (V) | cell (V) | model (V) | cell points left out (V) |",
         "|---|---|---|---|---|",
@@ -324,8 +387,8 @@ def main():
     for temp in temps:
         for hold in HOLDS:
             left = ", ".join(f"{value:g}" for value in dropped[temp, hold]) or "none"
-            lines.append(f"| {temp:g} | {hold:g} | {holding_supply(cell[temp, hold]):.2f} | "
-                         f"{holding_supply(model[temp, hold]):.2f} | {left} |")
+            lines.append(f"| {temp:g} | {hold:g} | {holding_supply(cell[temp, hold])} | "
+                         f"{holding_supply(model[temp, hold])} | {left} |")
 
     lines += [
         "",
@@ -357,19 +420,27 @@ def main():
     ]
 
     carried = va_model.parameters(va_model.SOURCE.read_text())
-    fitted = fit_drop({temp: cell[temp, 0.0] for temp in temps}, [carried[name] for name in DROP])
+    fitted = measured(points, runs["output", 0.6, 27.0, "cell"])
+    fitted.update(fit_drop({temp: cell[temp, 0.0] for temp in temps}, [carried[name] for name in DROP]))
     fitted.update(fit_headroom(headrooms))
     lines += [
         "",
-        "## 5. Fitted parameters",
+        "## 5. Parameters taken from the cell",
+        "",
+        f"i0 is the mean of the four outputs at 27 C and {NOMINAL} V in the supply bench, and quiescent the rest "
+        "of the supply current over it. quiescent_line is the change of that rest from "
+        f"{SUPPLIES[0]} V to {SUPPLIES[-1]} V over its value at {NOMINAL} V and per volt. out_slope is the fall "
+        f"of output 0 from {SLOPE_SPAN[0]:g} V to {SLOPE_SPAN[1]:g} V in the output sweep at 27 C, and line the "
+        "change of the outputs over the same supply span less out_slope.",
         "",
         "The drop parameters are fitted by least squares, in log and linear measure, to the cell's supply "
         f"sweeps with outputs at 0 V where output 0 lies between {FIT_RANGE[0]:g} and {FIT_RANGE[1]:g} of its "
         "value at the top, at all three temperatures at once. The headroom is the cell's at 27 C, and its slope "
-        "a least-squares line through that point. The table gives the fit of this run and the value that "
-        "`va/ptat_bias.va` carries.",
+        "a least-squares line through that point.",
         "",
-        "| parameter | fit | model |",
+        "The table gives the value of this run and the value that `va/ptat_bias.va` carries.",
+        "",
+        "| parameter | this run | model |",
         "|---|---|---|",
         *(f"| {name} | {value:.4g} | {carried[name]:.4g} |" for name, value in fitted.items()),
         "",
