@@ -6,6 +6,7 @@ PYTHON_BASE ?= python3
 VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/ptat_bias.toml
+OSDI        := build/va/ptat_bias.osdi
 
 .PHONY: all views lef check-rings check-lef picture plots test clean
 
@@ -24,10 +25,15 @@ $(VENV)/done: pyproject.toml
 # ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
-views: $(VENV)/done
+views: $(VENV)/done $(OSDI)
 	$(PYTHON) -m oshprim.views --out build
 	$(PYTHON) -m oshprim.symbol --out build/symbols --ports build/spice/ptat_bias.spice
 	signoff extract $(CONFIG)
+
+# generic code, so that the model loads on any host of the same target
+$(OSDI): va/ptat_bias.va
+	mkdir -p $(@D)
+	openvaf --target_cpu generic $< -o $@
 
 RINGED := guard_ring pnp_array resistor_array resistor_pair mim_tile mim_tile_2x2 mirror mirror_nmos \
           ptat_bias_pmos ptat_bias_load ptat_bias_nmos ptat_bias
