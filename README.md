@@ -166,6 +166,8 @@ The LEF abstract is CLASS BLOCK, 133.16 by 49.51 um, the GDS outline. VDD (INOUT
 
 The symbol has its pins in the order of the cell's ports. Each output carries `dir=out current=source` and an arrow out of the cell, and the symbol netlists as a plain `x... ptat_bias` line, so the cell's netlist must be included beside it. Add `symbols/` to `XSCHEM_USER_LIBRARY_PATH` when xschem is started with the kit's xschemrc. The testbench holds IOUT1 to IOUT3 at 0.6 V and feeds IOUT0 into a diode-connected nfet_01v8_lvt (W = 1 um, L = 3 um) through a 0 V source. `tests/test_symbol.py` netlists it with xschem in batch and runs it through `oshprim.bench` on the extracted netlist at tt, 27 C, where its output currents agree with the supply bench's to 2e-6 (0.9906 uA, IOUT0 at 0.604 V, test run on e38b70a).
 
+The Verilog-A model `va/ptat_bias.va` is the module ptat_bias with the cell's ports, for system simulation. `make views` compiles it with OpenVAF (`--target_cpu generic`, since OpenVAF's default target is the host's CPU) into `build/va/ptat_bias.osdi`, which ngspice loads with `osdi FILE` in .spiceinit (`pre_osdi` is no command of ngspice 45). An instance reads `N1 VDD VSS IOUT0 IOUT1 IOUT2 IOUT3 M` with `.model M ptat_bias`. Each output carries i0 (T / 300.15 K) R(27 C) / R(T) / r_scale, with R(T) from the xhigh_po body and head coefficients of libs.tech/combined, times a line term, an output term and a smooth knee of 0.372 V + 1.44 mV/K of headroom, above which the current falls to zero at VDD. Below about 1.2 V of supply the current falls smoothly to zero, and the supply current is the four outputs plus 3.736 times the law. Against the extracted cell at tt, -40, 27 and 125 C, 1.62 and 1.98 V, the worst output error is -0.051 % and the worst supply-current error +0.103 % (limits 2 % and 5 %, `python -m oshprim.va_model` on 9d09f2a), and the same model with a flat temperature law misses by +50.9 % at -40 C and -40.8 % at 125 C (`tests/test_va_model.py`). The model has no start-up, dynamics, noise, mismatch between outputs or MOS corners, its line sensitivity is that of 27 C at every temperature (0.083 %/V against 0.133 %/V of the cell at -40 C), and its knee is softer than the cell's at 125 C (`studies/va_model/report.md`).
+
 ### 1.9 Crossings of MOS and passive corners
 
 The locked table runs tt, ss and ff with typical resistors and capacitors. The study `studies/crossings/ptat_bias-crossings.toml`, a variant named ptat_bias-crossings that includes `signoff/ptat_bias.toml`, adds ss and ff with high and with low resistors and capacitors, and sf and fs with typical ones, and is run outside CI (`studies/crossings/report.md`, runs A to C on b53cac2, 06ea287 and 6e7c161). Every row holds at every crossing except output_current, which follows the xhigh_po sheet to 0.863 uA with high and 1.163 uA with low resistors, and stays listed in `signoff/pending` until the trimmed taps of the later work. The slowest start is 13.33 us at fs, 125 C, 1.62 V against 20 us, and no run left the rails or latched. The OTA tail keeps at least +10.2 mV over its VDS,sat at ss with low resistors, 125 C, 1.62 V over 30 extracted samples. At ss with low resistors and -40 C the DC decks at reltol 1e-6 found no operating point in two of three runs, depending on how the extraction numbered its net pieces, so line_sensitivity and loop_overshoot are listed there too. The hand figures of the passive cells read the run's resistor and capacitor corner from `SIGNOFF_RES` and `SIGNOFF_CAP`.
@@ -211,6 +213,7 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `oshprim/lef.py` | the LEF writer and reader |
 | `oshprim/symbol.py` | the writer of the xschem symbol and its testbench |
 | `oshprim/datasheet.py` | the datasheet's plots from one signoff run |
+| `oshprim/va_model.py` | the Verilog-A model's netlist, runs and comparison with the extracted cell |
 | `oshprim/checks/` | the guard-ring check and the LEF check |
 | `oshprim/analysis.py` | the hand analysis of the PNP array, the centring and the R sizing |
 | `oshprim/core_analysis.py` | the hand analysis of the core: operating point, headroom, loop, start-up and supply |

@@ -151,6 +151,8 @@ The LEF abstract `lef/ptat_bias.lef` is CLASS BLOCK with `SIZE 133.160 BY 49.510
 | VSS | metal1 | left side of the NMOS bank's p+ ring |
 | IOUT0 to IOUT3 | metal3 | left edge of the cell, near the top of the PMOS bank |
 
+The Verilog-A model `va/ptat_bias.va` gives each output i0 (T / 300.15 K) R(27 C) / R(T) with the kit's xhigh_po coefficients, a smooth knee above the compliance voltage, a smooth fall below about 1.2 V of supply, and the supply current. Against the extracted cell at tt, -40, 27 and 125 C, 1.62 and 1.98 V, its worst output error is -0.051 % and its worst supply-current error +0.103 % (`python -m oshprim.va_model` on commit 9d09f2a). It has no start-up, dynamics, noise or mismatch between outputs, and a resistor corner is set by its parameter r_scale.
+
 The cell ships with the views below.
 
 | view | file | made by |
