@@ -108,8 +108,9 @@ def parse_where(where):
     return Point(match["corner"], items, int(match["samples"] or 0))
 
 
-def read_values(spec):
-    path = spec / "values.csv"
+def read_value_file(path):
+    """Every line of a values.csv that signoff wrote, as a Value."""
+    path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
     values = []
@@ -124,8 +125,14 @@ def read_values(spec):
                 value = float(line[2])
             except ValueError:
                 raise DatasheetError(f"{path} line {number}: {line[2]!r} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path} line {number}: {line[0]} is {line[2]}")
             values.append(Value(line[0], line[1], value))
     return values
+
+
+def read_values(spec):
+    return read_value_file(spec / "values.csv")
 
 
 def row_points(values, row):

@@ -177,10 +177,10 @@ def test_values_are_read_with_their_corner_and_point(toy, tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "does not start"),
-    ("row,where,value\nwindow,tt,1.0\n", "does not start"),
+    ("", "first line is not"),
+    ("row,where,value\nwindow,tt,1.0\n", "first line is not"),
     (HEADER, "no value"),
-    (HEADER + "window,tt,1.0,uA\n", "4 columns"),
+    (HEADER + "window,tt,1.0,uA\n", "line 2 cannot be read"),
     (HEADER + "window,tt,one,uA,layout\n", "not a number"),
     (HEADER + "window,tt,nan,uA,layout\n", "is nan"),
     (HEADER + "nothing,tt,1.0,uA,layout\n", "no row nothing"),

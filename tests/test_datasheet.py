@@ -189,11 +189,12 @@ def test_folder_of_another_run_fails(tmp_path):
         build(root, tmp_path / "doc")
 
 
-def test_garbled_values_line_fails(tmp_path):
+@pytest.mark.parametrize("value, message", [("fast", "not a number"), ("nan", "is nan"), ("inf", "is inf")])
+def test_garbled_values_line_fails(tmp_path, value, message):
     root = datasheet_run.write(tmp_path / "run")
     path = root / "spec" / "values.csv"
-    path.write_text(path.read_text() + "startup_time,tt temp=27,fast,us,layout\n")
-    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+    path.write_text(path.read_text() + f"startup_time,tt temp=27,{value},us,layout\n")
+    with pytest.raises(datasheet.DatasheetError, match=message):
         build(root, tmp_path / "doc")
 
 

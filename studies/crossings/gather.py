@@ -3,16 +3,15 @@
 # ============================================================================
 
 import argparse
-import csv
-import math
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from oshprim import datasheet
+
 ROOT    = Path(__file__).resolve().parents[2]
 CONFIG  = "studies/crossings/ptat_bias-crossings.toml"
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
 BASE    = ("tt", "ss", "ff")      # the locked corners, left out of the worst points
 LAYOUT_FIGURES = (".area_um2", ".width_um", ".height_um")
 
@@ -77,32 +76,21 @@ def read_config(path, root=ROOT):
 
 
 def read_values(path, corners, rows):
-    """Every value of values.csv that signoff wrote, as a Value."""
+    """Every value of values.csv that signoff wrote, with its corner and point."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
+        found = datasheet.read_value_file(path)
+    except datasheet.DatasheetError as error:
         raise GatherError(str(error)) from None
-    lines = list(csv.reader(text.splitlines()))
-    if not lines or lines[0] != COLUMNS:
-        raise GatherError(f"{path} does not start with the columns {','.join(COLUMNS)}")
     values = []
-    for number, line in enumerate(lines[1:], 2):
-        if len(line) != len(COLUMNS):
-            raise GatherError(f"{path} line {number} has {len(line)} columns, not {len(COLUMNS)}")
-        row, where = line[0], line[1].split(",")[0].split()
-        if row not in rows:
-            raise GatherError(f"{path} line {number}: no row {row} in the configuration")
-        if rows[row].layout:
+    for number, line in enumerate(found, 2):
+        where = line.where.split(",")[0].split()
+        if line.row not in rows:
+            raise GatherError(f"{path} line {number}: no row {line.row} in the configuration")
+        if rows[line.row].layout:
             where = ["", *where]
         elif not where or where[0] not in corners:
-            raise GatherError(f"{path} line {number}: {line[1]!r} names no corner of the configuration")
-        try:
-            value = float(line[2])
-        except ValueError:
-            raise GatherError(f"{path} line {number}: {line[2]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise GatherError(f"{path} line {number}: {row} is {line[2]}")
-        values.append(Value(row, where[0], " ".join(where[1:]), value))
+            raise GatherError(f"{path} line {number}: {line.where!r} names no corner of the configuration")
+        values.append(Value(line.row, where[0], " ".join(where[1:]), line.value))
     if not values:
         raise GatherError(f"{path} holds no value")
     return values
