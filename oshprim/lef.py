@@ -96,7 +96,8 @@ def _rect(box):
     return Rect(box.left, box.bottom, box.right, box.top)
 
 
-def _region(rects, dbu):
+def region(rects, dbu):
+    """Merged region of rectangles in um, on a layout grid of dbu."""
     found = db.Region()
     for rect in rects:
         found.insert(db.DBox(rect.x1, rect.y1, rect.x2, rect.y2).to_itype(dbu))
@@ -119,7 +120,7 @@ def blockage(gds_path, cell, pins):
                     for piece in channel(rect, outline, LANE[layer])[1]]
         index = layout.find_layer(*rules.LAYERS[name])
         metal = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
-        to_block = _region([outline], layout.dbu) - _region(channels, layout.dbu) - metal
+        to_block = region([outline], layout.dbu) - region(channels, layout.dbu) - metal
         pieces = to_block.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
         painted[obstruction] = sorted((_rect(piece.bbox().to_dtype(layout.dbu)) for piece in pieces.each()),
                                       key=lambda rect: (rect.y1, rect.x1))

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from oshprim import gds, lef
+from oshprim.lef import region
 from oshprim.rules import LAYERS
 
 # LEF routing layers and the GDS layer of their drawn metal
@@ -46,13 +47,6 @@ class CheckError(Exception):
 # ----------------------------------------------------------------------------
 # Geometry
 # ----------------------------------------------------------------------------
-def region(rects, dbu):
-    found = db.Region()
-    for rect in rects:
-        found.insert(db.Box(round(rect.x1 / dbu), round(rect.y1 / dbu), round(rect.x2 / dbu), round(rect.y2 / dbu)))
-    return found.merged()
-
-
 def area(found, dbu):
     return found.area() * dbu * dbu
 
