@@ -162,7 +162,7 @@ The cell ships with the views below besides its netlist and layout. The datashee
 | Verilog-A model | `va/ptat_bias.va` | compiled by OpenVAF into `build/va/` in `make views` | `tests/test_va_model.py` |
 | datasheet and its plots | `doc/ptat_bias.md`, `doc/ptat_bias_*.png` | `make plots RUN=...` (`oshprim/datasheet.py`) from one signoff run | every figure names its run |
 
-The LEF abstract is CLASS BLOCK, 133.16 by 49.51 um, the GDS outline. VDD (INOUT, POWER) and VSS (INOUT, GROUND) are pins on metal1, and IOUT0 to IOUT3 (OUTPUT, ANALOG) are pins on metal3, all at the left edge (section 1.7). The gate lines PG and PC and the amplifier's nodes must share no layer with a foreign net, so li1 to metal4 are obstructed over the whole outline except each pin and a lane from it to the nearest edge, and a router may use only metal5 over the cell. A lane is one minimum wire plus the wide spacing on each side, because OpenROAD spaces its wire from a wide blockage and found no access point in a lane as wide as the pin. Magic writes its own box without the implant that GDS output grows round the rings, so the writer fixes the size to the GDS outline, and it paints the blockage in the Magic session only. `make lef` copies a fresh abstract into `lef/`. signoff's lef check passed a trial abstract with drawn metal4 under no PIN or OBS (`signoff/pending`, oshprim:tool:lef_cover), so `make check-lef`, which `make test` runs, holds every drawn metal under a PIN or OBS to the 1 nm grid, the pins' directions and uses, the blockage and lanes, and a free metal5.
+The LEF abstract is CLASS BLOCK, 133.16 by 49.51 um, the GDS outline. VDD (INOUT, POWER) and VSS (INOUT, GROUND) are pins on metal1, and IOUT0 to IOUT3 (OUTPUT, ANALOG) are pins on metal3, all at the left edge (section 1.7). The gate lines PG and PC and the amplifier's nodes must share no layer with a foreign net, so li1 to metal4 are obstructed over the whole outline except each pin and a lane from it to the nearest edge, and a router may use only metal5 over the cell. A lane is one minimum wire plus the wide spacing on each side, because OpenROAD spaces its wire from a wide blockage and found no access point in a lane as wide as the pin. Magic writes its own box without the implant that GDS output grows round the rings, so the writer fixes the size to the GDS outline, and it paints the blockage in the Magic session only. `make lef` copies a fresh abstract into `lef/`. signoff's lef check passed a trial abstract with drawn metal4 under no PIN or OBS and another whose SIZE box left the output pins outside it (`signoff/pending`, oshprim:tool:lef_cover and oshprim:tool:lef_size), so `make check-lef`, which `make test` runs, holds every drawn metal under a PIN or OBS to the 1 nm grid, the SIZE box round everything the GDS draws, the pins' directions and uses, the blockage and lanes, and a free metal5.
 
 The symbol has its pins in the order of the cell's ports. Each output carries `dir=out current=source` and an arrow out of the cell, and the symbol netlists as a plain `x... ptat_bias` line, so the cell's netlist must be included beside it. Add `symbols/` to `XSCHEM_USER_LIBRARY_PATH` when xschem is started with the kit's xschemrc. The testbench holds IOUT1 to IOUT3 at 0.6 V and feeds IOUT0 into a diode-connected nfet_01v8_lvt (W = 1 um, L = 3 um) through a 0 V source. `tests/test_symbol.py` netlists it with xschem in batch and runs it through `oshprim.bench` on the extracted netlist at tt, 27 C, where its output currents agree with the supply bench's to 2e-6 (0.9906 uA, IOUT0 at 0.604 V, test run on e38b70a).
 
