@@ -25,24 +25,34 @@ The ports are listed below. Each output sources its current out of the cell, fro
 |---|---|---|---|---|
 | VDD | supply | 7.66 uA drawn at tt, 27 C, 1.8 V, the outputs included | 1.62 to 1.98 V | positive supply |
 | VSS | ground | returns the supply current less the outputs | 0 V | the only ground, tied to the substrate |
-| IOUT0 to IOUT3 | output, current sourced out of the cell | 0.9905 uA at tt, 27 C (section 6) | from VSS to the compliance voltage, 1.26 V at worst (ff, 125 C) | bias current, proportional to T / R(T) |
+| IOUT0 to IOUT3 | output, current sourced out of the cell | 0.9905 uA at tt, 27 C (section 6) | from VSS to the compliance voltage at the supply in use, 1.08 V at worst (ff, 125 C, 1.62 V) and 1.26 V at 1.8 V (section 3) | bias current, proportional to T / R(T) |
 
 ## 3. Conditions of use
 
-The cell is specified and signed off over the conditions below, and the run of this datasheet simulated nothing outside them.
+The cell is specified and signed off over the conditions below, and every run of this datasheet stays within their supply, temperature and process.
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
 | supply VDD | 1.62 | 1.8 | 1.98 | V |
 | temperature | -40 | 27 | 125 | C |
 | process | ss | tt | ff | MOS corner, typical resistors and capacitors |
-| output voltage | 0 (VSS) | 0.6 | 1.26 | V, the maximum being the least compliance voltage of section 6 |
+| output voltage | 0 (VSS) | 0.6 | 1.08 | V, the least compliance voltage at 1.62 V (1.26 at 1.8 V) |
 
-Every bench holds each output at 0.6 V with a voltage source. An output at 0 V carries 0.016 to 0.053 % more current than at 0.6 V (section 5), and above the compliance voltage its current is more than 1 % away from that at 0.6 V.
+Every bench holds each output at 0.6 V with a voltage source, and with the outputs there the rows of section 6 hold over the whole supply range. An output at 0 V carries 0.016 to 0.053 % more current than at 0.6 V (section 5).
+
+The compliance voltage of section 6 was measured at 1.8 V. It falls with the supply, because each output source and its cascode need a headroom below VDD that grows with temperature. The table below gives it at the lowest and the typical supply, as the range over the three corners, from `signoff sim signoff/ptat_bias.toml compliance --corner C --at vdd=V --at temp=-40,27,125` on commit 35bcd4d, run once for each corner and supply on the extracted netlist. At 1.8 V it agrees with section 6, and at both supplies the least value is at ff.
+
+| temperature (C) | VDD = 1.62 V (V) | VDD = 1.8 V (V) |
+|---|---|---|
+| -40 | 1.32 to 1.34 | 1.50 to 1.52 |
+| 27 | 1.23 to 1.26 | 1.41 to 1.43 |
+| 125 | 1.08 to 1.11 | 1.26 to 1.29 |
+
+Above the compliance voltage at the supply in use, an output carries more than 1 % less current than at 0.6 V. At 1.62 V an output at 1.26 V therefore fails at 125 C at every corner, and at 27 C at tt and ff. The loss grows as the supply falls, so the line sensitivity fails as well. With all four outputs held at 1.26 V it reads 17.3 to 24.0 %/V at 125 C against the limit of 3 %/V (a copy of `benches/line.sp` with its outputs at 1.26 V, through the same `signoff sim` on the same commit).
 
 ## 4. Typical application
 
-Each output drives the drain and gate of a diode-connected NMOS in the biased block, which mirrors the current into its branches. The gate voltage of that NMOS at the output current must lie below the compliance voltage, 1.26 V at ff, 125 C. The benches hold the outputs at 0.6 V, which is close to the gate voltage of such a load. The cell's VSS should be the block's ground, and the outputs may be routed over some distance, since a current is not disturbed by the resistance of the line.
+Each output drives the drain and gate of a diode-connected NMOS in the biased block, which mirrors the current into its branches. The gate voltage of that NMOS at the output current must lie below the compliance voltage at the supply in use, 1.08 V at ff, 125 C and 1.62 V, and 1.26 V at ff, 125 C and 1.8 V (section 3). The benches hold the outputs at 0.6 V, which is close to the gate voltage of such a load. The cell's VSS should be the block's ground, and the outputs may be routed over some distance, since a current is not disturbed by the resistance of the line.
 
 The current rises by 2.55 times from -40 C to 125 C (section 8). A block that needs a constant current over temperature must therefore correct for it.
 
@@ -73,7 +83,7 @@ The table gives the least, typical (tt, 27 C, 1.8 V) and greatest value of each 
 | ΔVBE error against (kT/q) ln 8 | dvbe_error | 0.069 | 0.086 | 0.296 (ss, 125 C) | at most 5 | % |
 | voltage across R against (kT/q) ln 8 | resistor_voltage_error | 0.094 | 0.374 | 0.583 (ff, -40 C) | at most 5 | % |
 | PSRR at 1 MHz, worst output (stretch) | psrr_1mhz | 13.4 (ss, -40 C) | 17.3 | 21.4 (ff, 125 C) | | dB |
-| output compliance, within 1 % of the current at 0.6 V (stretch) | output_compliance | 1.26 (ff, 125 C) | 1.42 | 1.52 (ss, -40 C) | | V |
+| output compliance at 1.8 V, within 1 % of the current at 0.6 V (stretch) | output_compliance | 1.26 (ff, 125 C) | 1.42 | 1.52 (ss, -40 C) | | V |
 | overshoot after a 2 nA step into PG | loop_overshoot | 0.00002 | 0.00003 | 0.00013 (ss, -40 C) | at most 25 | % |
 | time to 90 % on a 10 us ramp, 1.62 to 1.98 V | startup_time, startup_time_supply | 4.80 (ff, -40 C, 1.98 V) | 5.53 | 11.55 (ff, 125 C, 1.62 V) | at most 20 | us |
 | settling within 10 %, 1.62 to 1.98 V | startup_settling | 5.85 (ff, 27 C, 1.62 V) | 7.37 | 11.63 (ss, -40 C, 1.62 V) | at most 20 | us |
