@@ -38,7 +38,7 @@ The cell is specified and signed off over the conditions below, and every run of
 | process | ss | tt | ff | MOS corner, typical resistors and capacitors |
 | output voltage | 0 (VSS) | 0.6 | 1.08 | V, the least compliance voltage at 1.62 V (1.26 at 1.8 V) |
 
-Every bench holds each output at 0.6 V with a voltage source, and with the outputs there the rows of section 6 hold over the whole supply range. An output at 0 V carries 0.016 to 0.053 % more current than at 0.6 V (section 5).
+Every bench holds each output at 0.6 V with a voltage source, and there the rows of section 6 with a supply range hold from 1.62 to 1.98 V. An output at 0 V carries 0.016 to 0.053 % more current than at 0.6 V (section 5).
 
 The compliance voltage of section 6 was measured at 1.8 V. It falls with the supply, because each output source and its cascode need a headroom below VDD that grows with temperature. The table below gives it at the lowest and the typical supply, as the range over the three corners, from `signoff sim signoff/ptat_bias.toml compliance --corner C --at vdd=V --at temp=-40,27,125` on commit 35bcd4d, run once for each corner and supply on the extracted netlist. At 1.8 V it agrees with section 6, and at both supplies the least value is at ff.
 
@@ -52,7 +52,7 @@ Above the compliance voltage at the supply in use, an output carries more than 1
 
 ## 4. Typical application
 
-Each output drives the drain and gate of a diode-connected NMOS in the biased block, which mirrors the current into its branches. The gate voltage of that NMOS at the output current must lie below the compliance voltage at the supply in use, 1.08 V at ff, 125 C and 1.62 V, and 1.26 V at ff, 125 C and 1.8 V (section 3). The benches hold the outputs at 0.6 V, which is close to the gate voltage of such a load. The cell's VSS should be the block's ground, and the outputs may be routed over some distance, since a current is not disturbed by the resistance of the line.
+Each output drives the drain and gate of a diode-connected NMOS in the biased block, which mirrors the current into its branches. The gate voltage of that NMOS at the output current must lie below the compliance voltage at the supply in use, at worst 1.08 V (section 3). The benches hold the outputs at 0.6 V, which is close to the gate voltage of such a load. The cell's VSS should be the block's ground, and the outputs may be routed over some distance, since a current is not disturbed by the resistance of the line.
 
 The current rises by 2.55 times from -40 C to 125 C (section 8). A block that needs a constant current over temperature must therefore correct for it.
 
